@@ -1,0 +1,294 @@
+#!/usr/bin/env python3
+"""Whole-loop bench: feedback-path run for a_fb, then the closed loop on transistors."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import netlist  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+SENSOR = dict(c0=7e-12, d0=2e-6, mass=2.64e-7)
+TICKS = 16
+CYCLES = int(os.environ.get("LOOP_CYCLES", "300"))
+WINDOW = 200
+SWING_FROM = 10
+RESET_NS = 1000.0
+RAMP_NS = 200.0
+CINT_CODE = 44   # 2.3 pF + 44 x 38.6 fF = 4.0 pF, the nominal sensor's code
+CFB_CODE = 3     # (3 + 1) x 5 fF
+FBPATH_BITS = [1, 1, 0, 0, 1, 0]
+MAX_SLIP = 1e-9
+REVERSAL = re.compile(r"time reversal \(([-+.\de]+)->([-+.\de]+)\) in Icarus Shim VPI")
+REVERSAL_LINE = re.compile(r"(?m)^Error: time reversal .* in Icarus Shim VPI!$")
+
+
+def environment():
+    needed = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VHV", "SIGNOFF_CORNER"]
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        sys.exit(f"loop: missing {' '.join(missing)}")
+    return {
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "vhv": float(os.environ["SIGNOFF_VHV"]),
+        "accel_g": float(os.environ.get("SIGNOFF_ACCEL_G", "1")),
+        "fs_mhz": float(os.environ.get("SIGNOFF_FS_MHZ", "2")),
+        "corner": os.environ["SIGNOFF_CORNER"],
+    }
+
+
+def run_spice(deck, folder, name):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    children = os.times()
+
+    # The Icarus shim cannot step back when ngspice rejects a time step, and says so.
+    # A slip of a few picoseconds in the sequencer's edges is harmless; anything longer fails.
+    slips = [float(ahead) - float(behind) for ahead, behind in REVERSAL.findall(text)]
+    if slips and max(slips) > MAX_SLIP:
+        sys.exit(f"loop: the sequencer's time slipped back by {max(slips):.3g} s in {name}")
+    if slips:
+        print(f"# {name}: {len(slips)} sequencer time slips, largest {max(slips) * 1e12:.3g} ps", flush=True)
+    text = REVERSAL_LINE.sub("", text)
+    bad = re.search(r"(?im)^.*(error|timestep too small|simulation\(s\) aborted|cannot|not found).*$", text)
+    if done.returncode != 0 or bad:
+        sys.exit(f"loop: ngspice {name} failed: {bad.group(0) if bad else 'exit ' + str(done.returncode)} (see {log})")
+    return children.children_user + children.children_system
+
+
+def code_sources(prefix, code, bits, vdd):
+    lines = []
+    for index in range(bits):
+        level = f"pwl(0 0 {RAMP_NS}n {vdd})" if code >> index & 1 else "0"
+        lines.append(f"v{prefix}{index} {prefix}{index}_s 0 {level}")
+        lines.append(f"r{prefix}{index} {prefix}{index}_s {prefix}{index} 1k")
+    return "\n".join(lines)
+
+
+def feedback_path(env, folder):
+    """a_fb from level_shifter, fb_switch and excitation driving the sensor."""
+    template = (ROOT / "benches" / "fbpath.sp").read_text()
+    body = template.split("\n", 1)[1]
+    body = re.sub(r"(?is)^\.control.*?^\.endc\s*$", "", body, flags=re.M)
+    body = re.sub(r"(?im)^\.end\s*$", "", body)
+    period = 1e-6 / env["fs_mhz"]
+    stop = period * (len(FBPATH_BITS) + 0.2)
+    deck = "\n".join([
+        "* feedback path for a_fb",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        body,
+        ".control",
+        f"tran 0.05n {stop:.6g} 0 0.1n",
+        "set wr_singlescale",
+        "wrdata fbpath.txt v(stator_p)-v(rotor) v(stator_n)-v(rotor)",
+        ".endc",
+        ".end",
+    ])
+    cpu = run_spice(deck, folder, "fbpath")
+    table = read_singlescale(folder / "fbpath.txt", ["p", "n"])
+    tick = period / TICKS
+    totals = []
+    starts = {0: [], 1: []}
+    for index, bit in enumerate(FBPATH_BITS[1:-1], 1):
+        starts[bit].append(index * period + tick)
+    values = []
+    for bit, side in ((1, ("n", "p")), (0, ("p", "n"))):
+        if starts[bit]:
+            value = measure.feedback_acceleration(table["x"], table[side[0]], table[side[1]], period, starts[bit], **SENSOR)
+            values.append((value, len(starts[bit])))
+    a_fb = sum(value * count for value, count in values) / sum(count for _, count in values)
+    return a_fb, cpu
+
+
+def read_singlescale(path, columns):
+    rows = []
+    try:
+        handle = open(path)
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read {path}: {error}") from None
+    with handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields or fields[0].lower().startswith("time"):
+                continue
+            if len(fields) != len(columns) + 1:
+                raise measure.MeasureError(f"{path}:{number}: {len(fields)} fields for {len(columns) + 1} columns")
+            rows.append([float(field) for field in fields])
+    if len(rows) < 2:
+        raise measure.MeasureError(f"{path}: fewer than two rows")
+    table = {"x": [row[0] for row in rows]}
+    for index, name in enumerate(columns, 1):
+        table[name] = [row[index] for row in rows]
+    return table
+
+
+def hv_devices():
+    paths = sorted((ROOT / "cells").glob("*.sp"))
+    subcircuits = netlist.read_subcircuits(paths)
+    mapping = dict(zip(subcircuits["dilate_loop"][0], DUT_NETS))
+    return netlist.find_devices(subcircuits, "dilate_loop", "xdut", {"sg13_hv_nmos", "sg13_hv_pmos"}, mapping)
+
+
+DUT_PORTS = ("vdd vss vhv ibias rotor stator_p stator_n dump rst iso cds fb int cmp clr "
+             "cint0 cint1 cint2 cint3 cint4 cint5 cint6 cfb0 cfb1 cfb2 cfb3 fb_en bit").split()
+DUT_NETS = ["vdd", "0"] + DUT_PORTS[2:]
+
+
+def loop_deck(env, cycles, saved, sequencer="cosim", accel_g=None):
+    """The closed-loop deck: dilate_loop, the sensor and the sequencer.
+
+    The sequencer runs in Icarus by d_cosim, or as kit standard cells.
+    """
+    period = 1e-6 / env["fs_mhz"]
+    tick = period / TICKS
+    stop = RESET_NS * 1e-9 + (cycles + 1) * period
+    vdd = env["vdd"]
+    if sequencer == "cosim":
+        sequencer_lines = (ROOT / "benches" / "sequencer_cosim.inc").read_text().replace("@VVP@", str(ROOT / "build" / "sequencer.vvp"))
+    else:
+        sequencer_lines = "\n".join([
+            f".include {ROOT / 'build' / 'sequencer_cells.sp'}",
+            "xsequencer clk rst_n clr cmp int fb cds iso rst dump vdd 0 sequencer_cells",
+        ])
+    accel = env["accel_g"] if accel_g is None else accel_g
+    return "\n".join([
+        "* dilate-loop closed loop",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        f".include {ROOT / 'cells' / 'dilate_loop.sp'}",
+        sequencer_lines,
+        "* supplies and static inputs ramp up from zero, so no operating point is needed",
+        f"vsupply vdd 0 pwl(0 0 {RAMP_NS}n {vdd})",
+        f"vhigh vhv 0 pwl(0 0 {RAMP_NS}n {env['vhv']})",
+        "ibench vdd ibias 10u",
+        f"vclock clock_source 0 pulse(0 {vdd} {tick / 2:.6g} 0.2n 0.2n {tick / 2 - 0.2e-9:.6g} {tick:.6g})",
+        "rclock clock_source clk 500",
+        f"vreset reset_source 0 pwl(0 0 {RESET_NS}n 0 {RESET_NS + 0.2}n {vdd})",
+        "rreset reset_source rst_n 1k",
+        code_sources("cint", CINT_CODE, 7, vdd),
+        code_sources("cfb", CFB_CODE, 4, vdd),
+        f"venable enable_source 0 pwl(0 0 {RAMP_NS}n {vdd})",
+        "renable enable_source fb_en 1k",
+        "xdut " + " ".join(DUT_NETS) + " dilate_loop",
+        "* sensor with its pads and bond wires",
+        ".model mems_sensor mems_sensor",
+        f"nsensor rotor stator_p stator_n fnoise xnm mems_sensor accel_g={accel} x0=0 v0=0",
+        "vforce fnoise 0 0",
+        "cpadr rotor 0 2p",
+        "cpadp stator_p 0 2p",
+        "cpadn stator_n 0 2p",
+        "cbit bit 0 20f",
+        "* step control for a long run: solver tolerances stay below the front end's kT/C noise;",
+        "* rshunt because runs stopped with timestep too small at random instants without it",
+        ".option reltol=1e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-13 rshunt=1e9",
+        ".save " + " ".join(saved),
+        ".control",
+        f"tran 0.5n {stop:.6g} 0 2n uic",
+        "set wr_singlescale",
+        "wrdata loop.txt " + " ".join(saved),
+        ".endc",
+        ".end",
+    ])
+
+
+def whole_loop(env, folder, a_fb):
+    period = 1e-6 / env["fs_mhz"]
+    tick = period / TICKS
+    devices = hv_devices()
+    nodes = sorted({node for terminals in devices.values() for node in terminals if node != "0"})
+    watched = ["bit", "dump", "xdut.o1p", "xdut.o1n", "xdut.o2p", "xdut.o2n", "xnm", "xdut.sum_p", "xdut.sum_n"]
+    saved = watched + [node for node in nodes if node not in watched]
+    vdd = env["vdd"]
+    deck = loop_deck(env, CYCLES, [f"v({node})" for node in saved])
+    cpu = run_spice(deck, folder, "loop")
+    print(f"# closed loop: {CYCLES} cycles in {cpu / 60:.3g} CPU minutes", flush=True)
+    table = read_singlescale(folder / "loop.txt", saved)
+    times = table["x"]
+
+    edges = rising_edges(times, table["dump"], vdd / 2)
+    if len(edges) < CYCLES:
+        raise measure.MeasureError(f"{len(edges)} periods in the record, {CYCLES} needed")
+    edges = edges[:CYCLES]
+    bits = measure.sample_bits(times, table["bit"], vdd / 2, [edge + 12 * tick for edge in edges])
+    error = measure.density_error(bits, env["accel_g"], a_fb, WINDOW)
+    density = measure.ones_density(bits[-WINDOW:])
+    outputs = {name: table[f"xdut.{name}"] for name in ("o1p", "o1n", "o2p", "o2n")}
+    margin, worst, side = measure.rail_margin(times, outputs, 0.0, vdd, edges[SWING_FROM])
+    window_start = edges[CYCLES - WINDOW]
+    excursion = max(abs(value) for time, value in zip(times, table["xnm"]) if time >= window_start)
+    (vgs, vgs_device), (vds, vds_device) = measure.device_stress(table, devices, start=0.0, times=times)
+    summing = max(max(table["xdut.sum_p"]), max(table["xdut.sum_n"]))
+    summing_low = min(min(table["xdut.sum_p"]), min(table["xdut.sum_n"]))
+    plot(folder, times, table, edges, bits, period)
+    return {
+        "density_error": error,
+        "density": density,
+        "density_reference": measure.reference_density(env["accel_g"], a_fb),
+        "swing_margin_v": margin,
+        "excursion_nm": excursion,
+        "hv_vgs_max_v": vgs,
+        "hv_vds_max_v": vds,
+        "sum_peak_v": summing,
+        "sum_low_v": summing_low,
+    }, cpu, (worst, side, vgs_device, vds_device)
+
+
+def rising_edges(times, values, threshold):
+    edges = []
+    for index in range(1, len(times)):
+        if values[index - 1] <= threshold < values[index]:
+            fraction = (threshold - values[index - 1]) / (values[index] - values[index - 1])
+            edges.append(times[index - 1] + fraction * (times[index] - times[index - 1]))
+    return edges
+
+
+def plot(folder, times, table, edges, bits, period):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(3, 1, figsize=(7, 6), sharex=True)
+    micro = [time * 1e6 for time in times]
+    axes[0].step([edge * 1e6 for edge in edges], bits, where="post", linewidth=0.7)
+    axes[0].set_ylabel("held bit")
+    axes[1].plot(micro, [p - n for p, n in zip(table["xdut.o1p"], table["xdut.o1n"])], linewidth=0.6, label="integrator1")
+    axes[1].plot(micro, [p - n for p, n in zip(table["xdut.o2p"], table["xdut.o2n"])], linewidth=0.6, label="integrator2")
+    axes[1].set_ylabel("output (V, diff.)")
+    axes[1].legend(loc="upper right", fontsize=7)
+    axes[2].plot(micro, table["xnm"], linewidth=0.6)
+    axes[2].set_ylabel("mass x (nm)")
+    axes[2].set_xlabel("time (us)")
+    figure.tight_layout()
+    figure.savefig(folder / "loop.png", dpi=80)
+    plt.close(figure)
+
+
+def main():
+    env = environment()
+    folder = env["dir"]
+    a_fb, cpu_fbpath = feedback_path(env, folder)
+    print(f"a_fb_g = {a_fb:.5g}")
+    figures, cpu_loop, worst = whole_loop(env, folder, a_fb)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_loop_min = {(cpu_loop - cpu_fbpath) / 60:.4g}")
+    print(f"# swing set by {worst[0]} ({worst[1]} rail), |vgs| by {worst[2]}, |vds| by {worst[3]}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, netlist.NetlistError) as error:
+        sys.exit(f"loop: {error}")

@@ -1,0 +1,241 @@
+"""Figures that the benches compute from simulator output.
+
+Every function raises MeasureError on input that it cannot use, so that a
+bench never prints a figure made from a missing or garbled record.
+"""
+
+import math
+
+G0 = 9.80665
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def read_table(path, columns):
+    """Read an ngspice wrdata file into lists, one per named column.
+
+    wrdata writes a time (or frequency) column before every vector, so a file
+    of n vectors has 2n numbers a line.  The first scale column is returned as
+    'x'; the others are checked to equal it.
+    """
+    rows = []
+    try:
+        with open(path) as handle:
+            for number, line in enumerate(handle, 1):
+                fields = line.split()
+                if not fields:
+                    continue
+                if len(fields) != 2 * len(columns):
+                    raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {2 * len(columns)}")
+                try:
+                    values = [float(field) for field in fields]
+                except ValueError as error:
+                    raise MeasureError(f"{path}:{number}: {error}") from None
+                if any(math.isnan(value) or math.isinf(value) for value in values):
+                    raise MeasureError(f"{path}:{number}: not a finite number")
+                rows.append(values)
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    table = {"x": [row[0] for row in rows]}
+    for index, name in enumerate(columns):
+        table[name] = [row[2 * index + 1] for row in rows]
+    for left, right in zip(table["x"], table["x"][1:]):
+        if right < left:
+            raise MeasureError(f"{path}: scale column is not monotonic")
+    return table
+
+
+def reference_density(accel_g, a_fb_g):
+    """Ones density that balances accel_g against a mean feedback of a_fb_g."""
+    if not a_fb_g > 0:
+        raise MeasureError(f"feedback acceleration must be positive, got {a_fb_g}")
+    density = (1.0 + accel_g / a_fb_g) / 2.0
+    if not 0.0 <= density <= 1.0:
+        raise MeasureError(f"input {accel_g} g is outside the feedback range of {a_fb_g} g")
+    return density
+
+
+def ones_density(bits):
+    if not bits:
+        raise MeasureError("no bits")
+    for bit in bits:
+        if bit not in (0, 1):
+            raise MeasureError(f"bit value {bit!r} is neither 0 nor 1")
+    return sum(bits) / len(bits)
+
+
+def density_error(bits, accel_g, a_fb_g, window):
+    """|density of the last `window` bits - reference density|."""
+    if len(bits) < window:
+        raise MeasureError(f"{len(bits)} bits, window needs {window}")
+    return abs(ones_density(bits[-window:]) - reference_density(accel_g, a_fb_g))
+
+
+def sample_bits(times, voltage, threshold, instants):
+    """Logic level of a waveform at each instant (linear interpolation)."""
+    bits = []
+    for instant in instants:
+        value = interpolate(times, voltage, instant)
+        bits.append(1 if value > threshold else 0)
+    return bits
+
+
+def interpolate(times, values, instant):
+    if not times[0] <= instant <= times[-1]:
+        raise MeasureError(f"instant {instant} outside the record {times[0]} to {times[-1]}")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= instant:
+            low = middle
+        else:
+            high = middle
+    span = times[high] - times[low]
+    if span <= 0:
+        return values[low]
+    weight = (instant - times[low]) / span
+    return values[low] + weight * (values[high] - values[low])
+
+
+def rail_margin(times, waveforms, low_rail, high_rail, start):
+    """Closest approach of any waveform to either rail after `start`.
+
+    Returns (margin, name of the waveform, 'low' or 'high').
+    """
+    if not waveforms:
+        raise MeasureError("no waveforms")
+    worst = None
+    for name, values in waveforms.items():
+        if len(values) != len(times):
+            raise MeasureError(f"{name}: {len(values)} points against {len(times)} times")
+        window = [value for time, value in zip(times, values) if time >= start]
+        if not window:
+            raise MeasureError(f"{name}: nothing after {start}")
+        for side, margin in (("low", min(window) - low_rail), ("high", high_rail - max(window))):
+            if worst is None or margin < worst[0]:
+                worst = (margin, name, side)
+    return worst
+
+
+def feedback_acceleration(times, driven, other, period, starts, c0, d0, mass):
+    """Mean electrostatic feedback acceleration in g over whole periods.
+
+    `driven` and `other` are the voltages across the driven and the idle gap.
+    Each window runs one period from each start.  The idle gap's V^2 is
+    subtracted, so that forces common to both gaps (sensing) cancel.
+    """
+    if not starts:
+        raise MeasureError("no periods")
+    if len(driven) != len(times) or len(other) != len(times):
+        raise MeasureError("waveforms and times differ in length")
+    if not (c0 > 0 and d0 > 0 and mass > 0 and period > 0):
+        raise MeasureError("sensor constants must be positive")
+    total = 0.0
+    for start in starts:
+        stop = start + period
+        if start < times[0] or stop > times[-1]:
+            raise MeasureError(f"period {start} to {stop} not inside the record")
+        total += integrate_square_difference(times, driven, other, start, stop)
+    mean_square = total / (period * len(starts))
+    return c0 * mean_square / (2.0 * d0 * mass * G0)
+
+
+def integrate_square_difference(times, first, second, start, stop):
+    points = [start] + [time for time in times if start < time < stop] + [stop]
+    total = 0.0
+    previous = None
+    for time in points:
+        value = interpolate(times, first, time) ** 2 - interpolate(times, second, time) ** 2
+        if previous is not None:
+            total += 0.5 * (value + previous[1]) * (time - previous[0])
+        previous = (time, value)
+    return total
+
+
+def folded_density(frequencies, density, sample_rate):
+    """One-sided noise density after sampling, in the unit of `density`.
+
+    `density` is a noise spectral density in unit/rtHz (as ngspice's
+    onoise_spectrum gives it).  All noise power up to the last frequency folds
+    into the band 0 to sample_rate/2, where it is white.
+    """
+    if len(frequencies) != len(density) or len(frequencies) < 2:
+        raise MeasureError("frequency and density records differ or are too short")
+    if not sample_rate > 0:
+        raise MeasureError("sample rate must be positive")
+    variance = 0.0
+    for index in range(1, len(frequencies)):
+        step = frequencies[index] - frequencies[index - 1]
+        if step <= 0:
+            raise MeasureError("frequencies must rise")
+        for value in (density[index], density[index - 1]):
+            if value < 0 or math.isnan(value):
+                raise MeasureError(f"density {value} is not a density")
+        variance += 0.5 * (density[index] ** 2 + density[index - 1] ** 2) * step
+    return math.sqrt(2.0 * variance / sample_rate)
+
+
+def device_stress(waveforms, devices, start=0.0, times=None):
+    """Largest |VGS| and |VDS| over a run, with the device that sets each.
+
+    `devices` maps a device name to its (drain, gate, source) node names,
+    `waveforms` maps node names to voltage lists; a node named '0' is ground.
+    """
+    if not devices:
+        raise MeasureError("no devices")
+    worst = {"vgs": (None, None), "vds": (None, None)}
+    for name, (drain, gate, source) in devices.items():
+        volts = {}
+        for node in (drain, gate, source):
+            if node == "0":
+                continue
+            if node not in waveforms:
+                raise MeasureError(f"{name}: no waveform for node {node}")
+            volts[node] = waveforms[node]
+        length = len(next(iter(volts.values()))) if volts else 0
+        if any(len(values) != length for values in volts.values()):
+            raise MeasureError(f"{name}: waveforms differ in length")
+        keep = range(length) if times is None else [index for index, time in enumerate(times) if time >= start]
+
+        def at(node, index):
+            return 0.0 if node == "0" else volts[node][index]
+
+        for key, (first, second) in (("vgs", (gate, source)), ("vds", (drain, source))):
+            peak = max((abs(at(first, index) - at(second, index)) for index in keep), default=None)
+            if peak is None:
+                raise MeasureError(f"{name}: no samples")
+            if worst[key][0] is None or peak > worst[key][0]:
+                worst[key] = (peak, name)
+    return worst["vgs"], worst["vds"]
+
+
+def mean_power(times, supplies, start, stop):
+    """Mean power drawn from voltage sources between start and stop.
+
+    `supplies` maps a name to (volts, branch currents); ngspice gives a source
+    that delivers power a negative branch current.
+    """
+    if not supplies:
+        raise MeasureError("no supplies")
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasureError(f"window {start} to {stop} not inside the record {times[0]} to {times[-1]}")
+    total = 0.0
+    for name, (volts, currents) in supplies.items():
+        if len(currents) != len(times):
+            raise MeasureError(f"{name}: {len(currents)} points against {len(times)} times")
+        if not volts > 0:
+            raise MeasureError(f"{name}: supply of {volts} V")
+        total += volts * -integrate(times, currents, start, stop) / (stop - start)
+    return total
+
+
+def integrate(times, values, start, stop):
+    points = [start] + [time for time in times if start < time < stop] + [stop]
+    total = 0.0
+    for left, right in zip(points, points[1:]):
+        total += 0.5 * (interpolate(times, values, left) + interpolate(times, values, right)) * (right - left)
+    return total

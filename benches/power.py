@@ -1,0 +1,39 @@
+#!/usr/bin/env python3
+"""Power bench: the whole loop with the sequencer as kit standard cells."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop  # noqa: E402
+import measure  # noqa: E402
+
+CYCLES = 40
+FROM_CYCLE = 20
+
+
+def main():
+    env = loop.environment()
+    folder = env["dir"]
+    period = 1e-6 / env["fs_mhz"]
+    saved = ["v(dump)", "i(vsupply)", "i(vhigh)"]
+    deck = loop.loop_deck(env, CYCLES, saved, sequencer="cells").replace("wrdata loop.txt", "wrdata power.txt")
+    cpu = loop.run_spice(deck, folder, "power")
+    table = loop.read_singlescale(folder / "power.txt", ["dump", "core", "feedback"])
+    edges = loop.rising_edges(table["x"], table["dump"], env["vdd"] / 2)
+    if len(edges) < CYCLES:
+        raise measure.MeasureError(f"{len(edges)} periods in the record, {CYCLES} needed")
+    start, stop = edges[FROM_CYCLE], edges[CYCLES - 1]
+    core = measure.mean_power(table["x"], {"vdd": (env["vdd"], table["core"])}, start, stop)
+    feedback = measure.mean_power(table["x"], {"vhv": (env["vhv"], table["feedback"])}, start, stop)
+    print(f"core_mw = {core * 1e3:.4g}")
+    print(f"feedback_mw = {feedback * 1e3:.4g}")
+    print(f"total_mw = {(core + feedback) * 1e3:.4g}")
+    print(f"# {CYCLES} cycles in {cpu / 60:.3g} CPU minutes, mean over cycles {FROM_CYCLE} to {CYCLES - 1}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        sys.exit(f"power: {error}")

@@ -1,0 +1,76 @@
+Design notes
+============
+
+Each entry is a failure met while building the first cut of the loop, with its cause and the fix.
+Figures are from schematic simulations at tt unless a corner is named.
+
+Loop coefficients
+-----------------
+
+The first set of coefficients tried in the cycle-level study (``model/coefficients.py``), A = 3, B = 1,
+C = 3 and E = 1 mV, oscillated with integrator2 at hundreds of volts. The mass gives the front end only
+about 20 uV per period of feedback, so the mechanical path swamped the electronic feedback. The loop is
+stable when E sets the loop's crossover and the sensor's own damping (Q = 0.6) supplies the phase that
+the missing D term would have given. A = 0.3, B = 0.1, C = 4, D = 0.054 V and E = 0.048 V (cfb code 3)
+hold the density within 0.012 of the reference at +1 g and -1.5 g on 3.0, 3.3 and 3.6 V in that study.
+
+Front end and integrators
+-------------------------
+
+The OTA's DC gain came out at 42 dB in the front end and 45 dB in the integrators instead of 66 dB. The
+kit's lv nMOS has an Early voltage of about 1 to 1.5 V, and with the front-end output at vcm_fe only about
+0.14 V is left across each folding sink. This is not fixed yet. The gain error of the front end is taken
+up by the C_INT trim, but the integrators' leakage moves the noise-transfer zeros to about 1.9 kHz, which
+the trimmed-noise rows will show. Gain-boosted nMOS cascodes in the integrators are the planned fix.
+
+The integrators lost phase margin while holding, with a feedback factor near 1 and under 0.1 pF of load,
+because the crossover moved towards the folding-node pole. An output capacitor of 100 fF per current unit
+gives 80 degrees.
+
+The switched-capacitor CMFB has no DC state of its own. From power-up the OTA outputs sat at a rail, the
+integrators' summing nodes drifted to 0.08 V, and the common mode took tens of periods to recover. The
+sequencer's clear now turns the OTA's cascodes off, ties its outputs to cmref and its CMFB node to the sink
+bias, and ties every summing node to vcm_fe, so each capacitor holds its settled charge when clr falls.
+
+Whole-circuit simulation
+------------------------
+
+No operating point of the whole circuit converged: gmin and source stepping both failed with the phase
+driver and the level shifters' latches in it. Every transient bench of the whole circuit now starts from
+zero with the supplies and static inputs ramped over 200 ns, and the sequencer holds its reset for 1 us.
+
+With KLU the closed loop stopped with "timestep too small" on the sequencer's clr node at 2.08 us. The
+default sparse solver runs past that point, and KLU gave only 10% in speed, so it is not used.
+
+The noise deck stopped with "too many iterations without convergence" in every .noise run, although its
+operating point converged. The cause was the noise input source, which had no AC value. A reference source
+with an AC value of 1 serves as the input.
+
+In the settle deck, vectors made with ``let`` were lost at each ``reset`` and ``tran``, because each run
+opens a new plot. The results of each run are kept in shell variables instead.
+
+Feedback path
+-------------
+
+The level shifters and the HV gate rails went through several failures: an rppd divider rail that
+collapsed under the shifters' contention (now diode-referenced rails with 19 pF each), a clamped low node
+that kept the latch's nMOS on (the clamp now has its own well), shifters that froze at ss_cold (wider
+inputs, weaker latch pull-ups), an operating point with several latch solutions at ss_cold, a floating
+stack node pushed below ground (keepers), and shifters that powered up with the pull-ups and iso on
+(ratioed latch pull-ups and always-on leakers). The excitation's ramps first varied from 3 to 10 ns over
+the corners and crossed 2 ns apart, because inverter on-resistance set them. A series rppd of about 95 ohm
+with wide switches now sets 3.2 to 4.3 ns with crossings within 0.31 ns.
+
+Two faults are still open. HV |VDS| reaches 3.81 V at the 3.6 V corners, on the up-shifter's input nMOS,
+whose stack node is pushed to -0.2 V as its enable falls. While vhv ramps up before vdd, a pull-up gate
+starts low for a moment and a stator rises to about 1 V.
+
+Sequencer, phase driver and comparator
+--------------------------------------
+
+d_cosim lists vector bits from the most significant one, so the sequencer first saw clk and rst_n
+swapped. Yosys' ``check`` reported every output as undriven until the Liberty file was read with
+``read_liberty -lib``. The comparator first chose the same output at +2 mV and -2 mV, because the SR latch
+loaded the StrongARM outputs unequally; inverter buffers, a NOR latch and a dummy load fixed it. Its offset
+sigma was 3.8 mV with an 8/0.6 um input pair and is 2.78 mV with 10/0.7 um. The int_s/int_r and up/dn
+non-overlaps were 1.63 and 1.85 ns at ff_cold and now exceed 2.5 ns with longer starved delay stages.

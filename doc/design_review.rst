@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below was
+worked as a concrete failing case and fixed in the plan. The last column names the test or run that
+covers the finding and says whether it exists yet. Cases S1 to S3 come from a second reading of the
+plan and the specification, with no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Offset stored on an input CDS capacitor reaches the output amplified by 1/β², so the electronic
+       noise at ss_hot came to 3.5 to 4.8 ug/rtHz.
+     - serious
+     - CDS at the front-end output through the integrators' sampling capacitors.
+     - noise bench, both sample configurations (electronic_noise). Exists.
+   * - R2
+     - A loop run that starts from the open-loop +1 g deflection is still settling when the density
+       window opens.
+     - serious
+     - Every loop run starts with the mass at x = 0 and zero velocity.
+     - loop bench (whole_loop, main_tt). Exists. The model's window check is not built yet.
+   * - R3
+     - Electronic feedback D with DC moves the mass off centre and the static density away from
+       (1 + a/a_fb)/2.
+     - serious
+     - C_FB1 follows the held bit, so only a change of bit moves charge and D has no DC.
+     - loop bench (whole_loop, main_tt). Exists. The model's static-balance check is not built yet.
+   * - R4
+     - A bit that changes inside the force pulse moves the pulse edge by the comparator's decision
+       time, and both HV pairs switch together.
+     - serious
+     - Bit register loaded at dump, held for the whole period, non-overlap after it.
+     - loop bench's feedback-path run (a_fb from both bit values). A bench of equal pulse areas and
+       pull-up/pull-down overlap per electrode is not built yet.
+   * - R5
+     - sns overlapped fb, and C_REF returned with the stators isolated.
+     - serious
+     - sns falls after the sensed sample while iso is on; fb starts one tick after iso.
+     - settle bench (lowest summing-node voltage) and the loop bench's feedback-path run. Exist.
+   * - R6
+     - An nMOS pull-up stops a threshold below vhv, 1.79 g of mean force at ss_hot.
+     - serious
+     - sg13_hv pMOS pull-up, n-well at vhv.
+     - loop bench's feedback-path run (a_fb at each corner). Exists.
+   * - R7
+     - A 5-bit C_INT misses the resonance spread.
+     - serious
+     - 7-bit C_INT, 2.3 to 7.2 pF drawn.
+     - trim_gain and trim_gain_mismatch. Not built yet.
+   * - R8
+     - A 300-cycle loop run and the whole sign-off run overrun their time.
+     - serious
+     - 32 MHz bench clock, sub-tick edges from phase_driver, timed 30-cycle run.
+     - CPU time recorded in doc/design_notes.rst. Exists.
+   * - R9
+     - Cross-coupled level shifters power up in arbitrary states with vhv before vdd.
+     - serious
+     - Shifters power up with pull-ups off, pull-downs on and iso off; the sequencer's reset clears the
+       bit register and holds fb off until the first decision.
+     - power-up runs of the level shifter (design runs, not a bench yet); loop bench from reset.
+       Power-up benches and the stopped-clock model run are not built yet.
+   * - R10
+     - 4 MHz settling needs about twice the front-end current; the smallest C_INT settles slowest.
+     - minor
+     - The stretch row gates nothing; the settle bench prints the smallest code's error.
+     - settle bench (fe_settling_4mhz, error_min_code_pct). Exists.
+   * - R11
+     - HV gates see 3.6 V at vhv = 3.6 V.
+     - serious
+     - No HV gate swings the full vhv; HV gate rails from bias; rated channel lengths.
+     - loop bench (hv_vgs_max_v and hv_vds_max_v, held by goals). Exists.
+   * - R12
+     - Integrator summing nodes at VDD/2 starve a PMOS input pair at ss_cold.
+     - serious
+     - Summing nodes at vcm_fe.
+     - ota_ac (integrator_pm, tail saturation margin) and whole_loop_swing at ss_cold. Exist.
+   * - R13
+     - A 0.5 ns sense edge pulls the summing nodes to -0.7 V.
+     - minor
+     - Matched excitation ramps of 3 to 5 ns.
+     - settle bench (sum_low_v). Exists.
+   * - R14
+     - C_REF is fixed while the sensor's rest capacitance spreads by 15%.
+     - minor
+     - Settle cases at 0.85 and 1.15 of C_REF; CMFB recovers within the phase.
+     - settle bench (error_crest085_pct, error_crest115_pct). Exist.
+   * - S1
+     - Trim repeated at each corner's own rail never tests a part's stored codes at another supply;
+       force grows 1.44 times from 3.0 to 3.6 V.
+     - serious
+     - Trim once at nominal supplies and room temperature, hold both codes over every supply and
+       temperature, widen the C_FB margin until all pass.
+     - trim_stable on the model. Not built yet.
+   * - S2
+     - Loop runs start integrator1 at zero, although it must hold E·(mean bit)/B at a static input,
+       so a swing row can pass on a start-up transient.
+     - serious
+     - Start both integrators at their static values for the input, corner and codes.
+     - still open, see signoff/pending.
+   * - S3
+     - The 2 ns non-overlap between iso and the pull-up is made before separate level shifters, whose
+       delays can differ by several ns at ss_cold, so vhv can reach a 1.2 V summing node.
+     - serious
+     - Pull-up enable interlocked at the HV side with the shifted iso and pull-down gates.
+     - loop bench (sum_peak_v, held by a goal at the sg13_lv rating). Exists.
