@@ -74,3 +74,22 @@ swapped. Yosys' ``check`` reported every output as undriven until the Liberty fi
 loaded the StrongARM outputs unequally; inverter buffers, a NOR latch and a dummy load fixed it. Its offset
 sigma was 3.8 mV with an 8/0.6 um input pair and is 2.78 mV with 10/0.7 um. The int_s/int_r and up/dn
 non-overlaps were 1.63 and 1.85 ns at ff_cold and now exceed 2.5 ns with longer starved delay stages.
+
+Simulation time
+---------------
+
+A period of the whole loop first took about 35 CPU seconds at tt, with reltol at 1e-4 and about 3400
+time points a period, most of them at the phase edges. With reltol 1e-3, vntol 10 uV, abstol 0.1 nA and
+chgtol 0.1 fC the loop bench takes about 1100 accepted points a period, and each Newton iteration costs
+about 2.5 ms for the roughly 580 PSP devices. The 30-cycle run at ss_cold (``LOOP_CYCLES=30 signoff sim
+signoff/dilate_loop.toml loop --corner ss_cold --samples 0``) took 11.1 CPU minutes including the 1 us
+reset, which extrapolates to about 105 CPU minutes for 300 cycles; at tt the extrapolation is about 55.
+Both are over the 25 minutes planned and over the 40 minutes at which devices must be cut. The bench's
+minutes stay at 40, so that the whole sign-off run stays inside CI's 120 minutes, and the loop rows are
+open until the device count is cut. The phase driver (128 devices), the five level shifters (150) and
+the static code switches of C_INT and C_FB2 (66) are the places to cut.
+
+Long runs also stopped with "timestep too small" at random instants on nodes such as ``int`` and ``clr``,
+with KLU, with the default solver, with the trapezoidal method and with a larger gmin alike. A shunt of
+1 Gohm on every node (``rshunt``) cleared the case that was reproduced, at 7.52 us of the power run. It
+leaks 0.35 nA from a summing node at vcm_fe, which the loop corrects as an offset.

@@ -26,13 +26,15 @@ plan and the specification, with no simulation.
        window opens.
      - serious
      - Every loop run starts with the mass at x = 0 and zero velocity.
-     - loop bench (whole_loop, main_tt). Exists. The model's window check is not built yet.
+     - loop bench (whole_loop, main_tt), which starts every run with the mass at x = 0. Exists, but its
+       300-cycle runs do not finish within the bench's limit yet. The model's window check is not built yet.
    * - R3
      - Electronic feedback D with DC moves the mass off centre and the static density away from
        (1 + a/a_fb)/2.
      - serious
      - C_FB1 follows the held bit, so only a change of bit moves charge and D has no DC.
-     - loop bench (whole_loop, main_tt). Exists. The model's static-balance check is not built yet.
+     - loop bench (whole_loop, main_tt). Exists, with the runs not finishing yet as above. The model's
+       static-balance check is not built yet.
    * - R4
      - A bit that changes inside the force pulse moves the pulse edge by the comparator's decision
        time, and both HV pairs switch together.
@@ -59,7 +61,7 @@ plan and the specification, with no simulation.
      - A 300-cycle loop run and the whole sign-off run overrun their time.
      - serious
      - 32 MHz bench clock, sub-tick edges from phase_driver, timed 30-cycle run.
-     - CPU time recorded in doc/design_notes.rst. Exists.
+     - CPU time recorded in doc/design_notes.rst. The loop run is still over its time, see there.
    * - R9
      - Cross-coupled level shifters power up in arbitrary states with vhv before vdd.
      - serious
@@ -76,12 +78,15 @@ plan and the specification, with no simulation.
      - HV gates see 3.6 V at vhv = 3.6 V.
      - serious
      - No HV gate swings the full vhv; HV gate rails from bias; rated channel lengths.
-     - loop bench (hv_vgs_max_v and hv_vds_max_v, held by goals). Exists.
+     - loop bench (hv_vgs_max_v and hv_vds_max_v, held by goals). Exists, with the runs not finishing yet.
+       A design run of the feedback path alone gave |VGS| at most 3.08 V and |VDS| up to 3.81 V, so |VDS|
+       is still open.
    * - R12
      - Integrator summing nodes at VDD/2 starve a PMOS input pair at ss_cold.
      - serious
      - Summing nodes at vcm_fe.
-     - ota_ac (integrator_pm, tail saturation margin) and whole_loop_swing at ss_cold. Exist.
+     - ota_ac (integrator_pm, tail saturation margin of 163 mV at ss_cold). Exists. whole_loop_swing at
+       ss_cold exists, with the runs not finishing yet.
    * - R13
      - A 0.5 ns sense edge pulls the summing nodes to -0.7 V.
      - minor
@@ -110,4 +115,6 @@ plan and the specification, with no simulation.
        delays can differ by several ns at ss_cold, so vhv can reach a 1.2 V summing node.
      - serious
      - Pull-up enable interlocked at the HV side with the shifted iso and pull-down gates.
-     - loop bench (sum_peak_v, held by a goal at the sg13_lv rating). Exists.
+     - loop bench (sum_peak_v, held by a goal at the sg13_lv rating of 1.65 V). Exists, with the runs not
+       finishing yet. A design run of the feedback path alone gave at most 0.78 V on the summing nodes and no
+       overlap at any corner.

@@ -30,7 +30,7 @@ runs are `signoff sim signoff/dilate_loop.toml BENCH --corner CORNER`. Open rows
 | ota_pm_cds (≥ 55 deg) | 85.2 | 84.8 | 83.0 | 85.3 | ota_ac |
 | ota_pm_int (≥ 55 deg) | 90.0 | 89.9 | 85.2 | 89.7 | ota_ac |
 | integrator_pm (≥ 55 deg) | 80.9 | 81.6 | 80.4 | 79.8 | ota_ac |
-| fe_settling (≤ 0.1 %) | 0.40 | SETTLE_SS_HOT | SETTLE_SS_COLD | SETTLE_FF_COLD | settle |
+| fe_settling (≤ 0.1 %) | 0.40 | 1.29 | 0.33 | 0.16 | settle |
 | electronic_noise (≤ 3 ug/rtHz, ss_hot), an estimate from .noise | 2.57 | 3.06 | 2.46 | 2.05 | noise |
 | main_tt, density error at -1.5 g (≤ 0.03) | MAIN_TT | | | | loop |
 | main_tt_swing (≥ 0.2 V) | MAIN_SWING | | | | loop |
