@@ -83,13 +83,17 @@ time points a period, most of them at the phase edges. With reltol 1e-3, vntol 1
 chgtol 0.1 fC the loop bench takes about 1100 accepted points a period, and each Newton iteration costs
 about 2.5 ms for the roughly 580 PSP devices. The 30-cycle run at ss_cold (``LOOP_CYCLES=30 signoff sim
 signoff/dilate_loop.toml loop --corner ss_cold --samples 0``) took 11.1 CPU minutes including the 1 us
-reset, which extrapolates to about 105 CPU minutes for 300 cycles; at tt the extrapolation is about 55.
+reset, which extrapolates to about 105 CPU minutes for 300 cycles with the looser tolerances described below; at
+tt the extrapolation is about 55.
 Both are over the 25 minutes planned and over the 40 minutes at which devices must be cut. The bench's
 minutes stay at 40, so that the whole sign-off run stays inside CI's 120 minutes, and the loop rows are
 open until the device count is cut. The phase driver (128 devices), the five level shifters (150) and
 the static code switches of C_INT and C_FB2 (66) are the places to cut.
 
-Long runs also stopped with "timestep too small" at random instants on nodes such as ``int`` and ``clr``,
-with KLU, with the default solver, with the trapezoidal method and with a larger gmin alike. A shunt of
-1 Gohm on every node (``rshunt``) cleared the case that was reproduced, at 7.52 us of the power run. It
-leaks 0.35 nA from a summing node at vcm_fe, which the loop corrects as an offset.
+Long runs also stopped with "timestep too small" at instants that moved from run to run, on nodes such
+as ``int``, ``clr`` and ``cmp``. The power deck reproduced one at 7.52 us of simulated time. It stopped
+there with KLU or without, with the trapezoidal method, with a larger gmin and with itl4 at 100, and a
+shunt of 1 Gohm on every node only moved the failure to 11.4 us. With reltol at 1e-3 and vntol, abstol
+and chgtol back at their defaults the same deck ran through 8 us, so the benches now use those
+tolerances. They cost 1.7 times more CPU time in that deck (852 s against 510 s for 8 us), which puts a
+300-cycle loop run at an estimated 90 CPU minutes at tt and 175 at ss_cold.
