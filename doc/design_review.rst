@@ -27,7 +27,8 @@ plan and the specification, with no simulation.
      - serious
      - Every loop run starts with the mass at x = 0 and zero velocity.
      - loop bench (whole_loop, main_tt), which starts every run with the mass at x = 0. Exists, but its
-       300-cycle runs do not finish within the bench's limit yet. The model's window check is not built yet.
+       300-cycle runs do not finish within the bench's limit yet. A run of 105 periods at tt and +1 g showed
+       the mass turning back at 3.6 nm. The model's window check is not built yet.
    * - R3
      - Electronic feedback D with DC moves the mass off centre and the static density away from
        (1 + a/a_fb)/2.

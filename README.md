@@ -32,9 +32,16 @@ runs are `signoff sim signoff/dilate_loop.toml BENCH --corner CORNER`. Open rows
 | integrator_pm (≥ 55 deg) | 80.9 | 81.6 | 80.4 | 79.8 | ota_ac |
 | fe_settling (≤ 0.1 %) | 0.40 | 1.29 | 0.33 | 0.16 | settle |
 | electronic_noise (≤ 3 ug/rtHz, ss_hot), an estimate from .noise | 2.57 | 3.06 | 2.46 | 2.05 | noise |
-| main_tt, density error at -1.5 g (≤ 0.03) | MAIN_TT | | | | loop |
-| main_tt_swing (≥ 0.2 V) | MAIN_SWING | | | | loop |
-| power (≤ 3 mW) | POWER | | | | power |
+| feedback acceleration a_fb (g), from the feedback-path run | 3.65 | 2.99 | 4.33 | | loop |
+
+No 300-cycle loop run has finished yet. The whole-loop, swing, power and model rows are open: a
+300-cycle run needs an estimated 90 CPU minutes at tt and more at the slow corners, over the loop
+bench's 40-minute limit, and the power run has not reached its end (doc/design_notes.rst). A loop run at
+tt and +1 g with looser solver tolerances ran 105 periods before it stopped with "timestep too small".
+In that window the mass moved to 3.6 nm and turned back, against 48 nm open loop at 1 g, and every
+integrator output stayed between 0.43 and 0.75 V.
+
+![first 105 periods of the loop at tt, +1 g](doc/loop_tt_partial.png)
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so each of the two samples of
 the output CDS is taken from .noise in its own static configuration and folded into the band below
