@@ -96,4 +96,7 @@ there with KLU or without, with the trapezoidal method, with a larger gmin and w
 shunt of 1 Gohm on every node only moved the failure to 11.4 us. With reltol at 1e-3 and vntol, abstol
 and chgtol back at their defaults the same deck ran through 8 us, so the benches now use those
 tolerances. They cost 1.7 times more CPU time in that deck (852 s against 510 s for 8 us), which puts a
-300-cycle loop run at an estimated 90 CPU minutes at tt and 175 at ss_cold.
+300-cycle loop run at an estimated 90 CPU minutes at tt and 175 at ss_cold. The power bench, with the
+sequencer as kit cells as well, then took 47.2 CPU minutes for its 40 cycles at tt in the sign-off run,
+so the estimate for the loop alone is more likely low than high. The whole sign-off run in a clean clone
+took 66 minutes on 8 cores, 40 of them in the loop runs that end at their limit.

@@ -33,10 +33,12 @@ runs are `signoff sim signoff/dilate_loop.toml BENCH --corner CORNER`. Open rows
 | fe_settling (≤ 0.1 %) | 0.40 | 1.29 | 0.33 | 0.16 | settle |
 | electronic_noise (≤ 3 ug/rtHz, ss_hot), an estimate from .noise | 2.57 | 3.06 | 2.46 | 2.05 | noise |
 | feedback acceleration a_fb (g), from the feedback-path run | 3.65 | 2.99 | 4.33 | | loop |
+| power (≤ 3 mW, tt): 1.70 core, 0.33 feedback rail, over cycles 20 to 39 of 40 | 2.04 | | | | power |
 
-No 300-cycle loop run has finished yet. The whole-loop, swing, power and model rows are open: a
-300-cycle run needs an estimated 90 CPU minutes at tt and more at the slow corners, over the loop
-bench's 40-minute limit, and the power run has not reached its end (doc/design_notes.rst). A loop run at
+No 300-cycle loop run has finished yet. The whole-loop, swing and model rows are open: a 300-cycle run
+needs an estimated 90 CPU minutes or more at tt and more at the slow corners, over the loop bench's
+40-minute limit (doc/design_notes.rst). The power figure comes from the sign-off run of the power bench,
+which took 47 CPU minutes for 40 cycles with the sequencer as kit cells. A loop run at
 tt and +1 g with looser solver tolerances ran 105 periods before it stopped with "timestep too small".
 In that window the mass moved to 3.6 nm and turned back, against 48 nm open loop at 1 g, and every
 integrator output stayed between 0.43 and 0.75 V.
