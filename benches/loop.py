@@ -97,7 +97,7 @@ def feedback_path(env, folder):
         ".end",
     ])
     cpu = run_spice(deck, folder, "fbpath")
-    table = read_singlescale(folder / "fbpath.txt", ["p", "n"])
+    table = measure.read_singlescale(folder / "fbpath.txt", ["p", "n"])
     tick = period / TICKS
     totals = []
     starts = {0: [], 1: []}
@@ -110,28 +110,6 @@ def feedback_path(env, folder):
             values.append((value, len(starts[bit])))
     a_fb = sum(value * count for value, count in values) / sum(count for _, count in values)
     return a_fb, cpu
-
-
-def read_singlescale(path, columns):
-    rows = []
-    try:
-        handle = open(path)
-    except OSError as error:
-        raise measure.MeasureError(f"cannot read {path}: {error}") from None
-    with handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields or fields[0].lower().startswith("time"):
-                continue
-            if len(fields) != len(columns) + 1:
-                raise measure.MeasureError(f"{path}:{number}: {len(fields)} fields for {len(columns) + 1} columns")
-            rows.append([float(field) for field in fields])
-    if len(rows) < 2:
-        raise measure.MeasureError(f"{path}: fewer than two rows")
-    table = {"x": [row[0] for row in rows]}
-    for index, name in enumerate(columns, 1):
-        table[name] = [row[index] for row in rows]
-    return table
 
 
 def hv_devices():
@@ -213,10 +191,10 @@ def whole_loop(env, folder, a_fb):
     deck = loop_deck(env, CYCLES, [f"v({node})" for node in saved])
     cpu = run_spice(deck, folder, "loop")
     print(f"# closed loop: {CYCLES} cycles in {cpu / 60:.3g} CPU minutes", flush=True)
-    table = read_singlescale(folder / "loop.txt", saved)
+    table = measure.read_singlescale(folder / "loop.txt", saved)
     times = table["x"]
 
-    edges = rising_edges(times, table["dump"], vdd / 2)
+    edges = measure.rising_edges(times, table["dump"], vdd / 2)
     if len(edges) < CYCLES:
         raise measure.MeasureError(f"{len(edges)} periods in the record, {CYCLES} needed")
     edges = edges[:CYCLES]
@@ -242,15 +220,6 @@ def whole_loop(env, folder, a_fb):
         "sum_peak_v": summing,
         "sum_low_v": summing_low,
     }, cpu, (worst, side, vgs_device, vds_device)
-
-
-def rising_edges(times, values, threshold):
-    edges = []
-    for index in range(1, len(times)):
-        if values[index - 1] <= threshold < values[index]:
-            fraction = (threshold - values[index - 1]) / (values[index] - values[index - 1])
-            edges.append(times[index - 1] + fraction * (times[index] - times[index - 1]))
-    return edges
 
 
 def plot(folder, times, table, edges, bits, period):

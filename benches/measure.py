@@ -13,6 +13,32 @@ class MeasureError(ValueError):
     pass
 
 
+def read_rows(path, width):
+    """Numeric rows of a wrdata file, each of exactly `width` finite numbers."""
+    rows = []
+    try:
+        handle = open(path)
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    with handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields or fields[0].lower().startswith("time"):
+                continue
+            if len(fields) != width:
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {width}")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError as error:
+                raise MeasureError(f"{path}:{number}: {error}") from None
+            if any(math.isnan(value) or math.isinf(value) for value in values):
+                raise MeasureError(f"{path}:{number}: not a finite number")
+            rows.append(values)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    return rows
+
+
 def read_table(path, columns):
     """Read an ngspice wrdata file into lists, one per named column.
 
@@ -20,26 +46,7 @@ def read_table(path, columns):
     of n vectors has 2n numbers a line.  The first scale column is returned as
     'x'; the others are checked to equal it.
     """
-    rows = []
-    try:
-        with open(path) as handle:
-            for number, line in enumerate(handle, 1):
-                fields = line.split()
-                if not fields:
-                    continue
-                if len(fields) != 2 * len(columns):
-                    raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {2 * len(columns)}")
-                try:
-                    values = [float(field) for field in fields]
-                except ValueError as error:
-                    raise MeasureError(f"{path}:{number}: {error}") from None
-                if any(math.isnan(value) or math.isinf(value) for value in values):
-                    raise MeasureError(f"{path}:{number}: not a finite number")
-                rows.append(values)
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from None
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two rows")
+    rows = read_rows(path, 2 * len(columns))
     table = {"x": [row[0] for row in rows]}
     for index, name in enumerate(columns):
         table[name] = [row[2 * index + 1] for row in rows]
@@ -47,6 +54,27 @@ def read_table(path, columns):
         if right < left:
             raise MeasureError(f"{path}: scale column is not monotonic")
     return table
+
+
+def read_singlescale(path, columns):
+    """Read a wrdata file written with wr_singlescale: one time column, then the named vectors."""
+    rows = read_rows(path, len(columns) + 1)
+    table = {"x": [row[0] for row in rows]}
+    for index, name in enumerate(columns, 1):
+        table[name] = [row[index] for row in rows]
+    return table
+
+
+def rising_edges(times, values, threshold):
+    """Instants where a waveform crosses the threshold upwards, interpolated."""
+    if len(times) != len(values):
+        raise MeasureError("waveform and times differ in length")
+    edges = []
+    for index in range(1, len(times)):
+        if values[index - 1] <= threshold < values[index]:
+            fraction = (threshold - values[index - 1]) / (values[index] - values[index - 1])
+            edges.append(times[index - 1] + fraction * (times[index] - times[index - 1]))
+    return edges
 
 
 def reference_density(accel_g, a_fb_g):

@@ -19,8 +19,8 @@ def main():
     saved = ["v(dump)", "i(vsupply)", "i(vhigh)"]
     deck = loop.loop_deck(env, CYCLES, saved, sequencer="cells").replace("wrdata loop.txt", "wrdata power.txt")
     cpu = loop.run_spice(deck, folder, "power")
-    table = loop.read_singlescale(folder / "power.txt", ["dump", "core", "feedback"])
-    edges = loop.rising_edges(table["x"], table["dump"], env["vdd"] / 2)
+    table = measure.read_singlescale(folder / "power.txt", ["dump", "core", "feedback"])
+    edges = measure.rising_edges(table["x"], table["dump"], env["vdd"] / 2)
     if len(edges) < CYCLES:
         raise measure.MeasureError(f"{len(edges)} periods in the record, {CYCLES} needed")
     start, stop = edges[FROM_CYCLE], edges[CYCLES - 1]

@@ -46,6 +46,17 @@ The noise deck stopped with "too many iterations without convergence" in every .
 operating point converged. The cause was the noise input source, which had no AC value. A reference source
 with an AC value of 1 serves as the input.
 
+The settle deck first simulated the whole top level and needed about half an hour a corner, because
+the phase driver, the level shifters and the comparator switch at every edge. It now holds the front end
+with both integrators, the excitation, the isolation switches and the bias, with the switch gates driven
+from sources through 1.5 kohm, which takes a few minutes a corner.
+
+The Icarus shim cannot step back when ngspice rejects a time step, and prints "time reversal" for each
+such slip. The slips seen were about 6 ps, so the loop bench accepts slips up to 1 ns and fails on any
+longer one. The sequencer's outputs now change 1 ns after the clock with 300 ps edges, as a kit
+flip-flop and buffer would; with 1 ps and 100 ps a run stopped with "timestep too small" on ``clr``,
+although the failures that came later show that this was not their only cause.
+
 In the settle deck, vectors made with ``let`` were lost at each ``reset`` and ``tran``, because each run
 opens a new plot. The results of each run are kept in shell variables instead.
 

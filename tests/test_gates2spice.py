@@ -6,15 +6,14 @@ CASES = os.path.join(os.path.dirname(__file__), "cases")
 CONVERTER = os.path.join(os.path.dirname(__file__), "..", "rtl", "gates2spice.py")
 
 
-def convert(name, tmp_path):
+def convert(netlist, tmp_path):
     output = tmp_path / "cells.sp"
-    done = subprocess.run([sys.executable, CONVERTER, os.path.join(CASES, name), str(output)],
-                          capture_output=True, text=True)
+    done = subprocess.run([sys.executable, CONVERTER, str(netlist), str(output)], capture_output=True, text=True)
     return done, output
 
 
 def test_known_netlist_maps_bits_to_pins_in_order(tmp_path):
-    done, output = convert("gates_small.v", tmp_path)
+    done, output = convert(os.path.join(CASES, "gates_small.v"), tmp_path)
     assert done.returncode == 0, done.stderr
     text = output.read_text()
     assert ".subckt sequencer_cells clk rst_n clr cmp int fb cds iso rst dump vdd vss" in text
@@ -25,13 +24,16 @@ def test_known_netlist_maps_bits_to_pins_in_order(tmp_path):
 
 
 def test_unknown_cell_fails(tmp_path):
-    done, output = convert("gates_unknown_cell.v", tmp_path)
+    netlist = tmp_path / "unknown_cell.v"
+    with open(os.path.join(CASES, "gates_small.v")) as handle:
+        netlist.write_text(handle.read().replace("sg13g2_inv_1 _1_", "sg13g2_nocell_1 _1_"))
+    done, output = convert(netlist, tmp_path)
     assert done.returncode != 0
     assert "sg13g2_nocell_1" in done.stderr
     assert not output.exists()
 
 
 def test_missing_netlist_fails(tmp_path):
-    done, output = convert("no_such_netlist.v", tmp_path)
+    done, output = convert(os.path.join(CASES, "no_such_netlist.v"), tmp_path)
     assert done.returncode != 0
     assert not output.exists()

@@ -223,3 +223,28 @@ def test_mean_power_rejects_bad_input():
         measure.mean_power([0.0, 1.0], {"vdd": (1.2, [-1e-3, -1e-3])}, 0.0, 2.0)
     with pytest.raises(MeasureError):
         measure.mean_power([0.0, 1.0], {"vdd": (0.0, [-1e-3, -1e-3])}, 0.0, 1.0)
+
+
+# single-scale wrdata and edges
+
+def test_read_singlescale_known_values():
+    table = measure.read_singlescale(os.path.join(CASES, "good_singlescale.txt"), ["a", "b"])
+    assert table["x"] == [0.0, 1e-9, 2e-9]
+    assert table["a"] == [0.1, 0.3, 0.5]
+    assert table["b"] == [0.2, 0.4, 0.6]
+
+
+@pytest.mark.parametrize("name,columns", [("good_singlescale.txt", ["a"]), ("nan_singlescale.txt", ["a", "b"]),
+                                          ("garbled_wrdata.txt", ["a", "b", "c"]), ("missing.txt", ["a", "b"])])
+def test_read_singlescale_rejects_bad_files(name, columns):
+    with pytest.raises(MeasureError):
+        measure.read_singlescale(os.path.join(CASES, name), columns)
+
+
+def test_rising_edges_interpolates_and_ignores_falling():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [0.0, 1.0, 0.0, 0.0, 1.2]
+    assert measure.rising_edges(times, values, 0.6) == [pytest.approx(0.6), pytest.approx(3.5)]
+    assert measure.rising_edges(times, [1.0 - v for v in values], 0.6) == [pytest.approx(1.6)]
+    with pytest.raises(MeasureError):
+        measure.rising_edges(times, values[:-1], 0.6)
