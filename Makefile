@@ -10,15 +10,18 @@ all: build
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest matplotlib
 
-build: build/mems_sensor.osdi build/sequencer.vvp build/sequencer_cells.sp
+build: build/mems_sensor.osdi build/sequencer.so build/sequencer_cells.sp
 
 build/mems_sensor.osdi: benches/mems_sensor.va
 	@mkdir -p build
 	openvaf $< -o $@
 
-build/sequencer.vvp: rtl/sequencer.sv
-	@mkdir -p build
-	iverilog -g2012 -o $@ $<
+# the loop's cosimulation model, by Verilator through ngspice's own script, which wants a .v name
+build/sequencer.so: rtl/sequencer.sv
+	@mkdir -p build/verilator
+	cp $< build/verilator/sequencer.v
+	cd build/verilator && ngspice vlnggen sequencer.v > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
+	cp build/verilator/sequencer.so $@
 
 build/sequencer_gates.v: rtl/sequencer.sv rtl/synth.ys
 	@mkdir -p build

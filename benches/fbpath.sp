@@ -9,47 +9,67 @@ vss vss 0 0
 ibench vdd ibias 10u
 xbias ibias ib_fe ib_i1 ib_i2 vcm_fe vcm_int vgn vgp vdd vss vhv bias
 
-.subckt bench_inv a y vdd vss
-xp y a vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xn y a vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-.ends bench_inv
-
-* sequencer requests, bit 1 1 0 0 1 0
-viso iso_src vss pulse(0 {vdd} 33.25n 0.2n 0.2n 216.55n 500n)
-riso iso_src iso_in 1k
-xiiso1 iso_in iso_b vdd vss bench_inv
-xiiso2 iso_b iso_t vdd vss bench_inv
-vsns sns_src vss pulse(0 {vdd} 96.75n 0.2n 0.2n 124.8n 500n)
-rsns sns_src sns_in 1k
-xisns1 sns_in sns_b vdd vss bench_inv
-xisns2 sns_b sns_t vdd vss bench_inv
-vdnp dnp_src vss pwl(0n 0 0.5n 0 0.7n {vdd} 31.25n {vdd} 31.45n 0 252n 0 252.2n {vdd} 531.25n {vdd} 531.45n 0 752n 0 752.2n {vdd} 1031.25n {vdd} 1031.45n 0 1500.5n 0 1500.7n {vdd} 1531.25n {vdd} 1531.45n 0 2000.5n 0 2000.7n {vdd} 2031.25n {vdd} 2031.45n 0 2252n 0 2252.2n {vdd} 2531.25n {vdd} 2531.45n 0)
-rdnp dnp_src dnp_in 1k
-xidnp1 dnp_in dnp_b vdd vss bench_inv
-xidnp2 dnp_b dnp_t vdd vss bench_inv
-vdnn dnn_src vss pwl(0n 0 0.5n 0 0.7n {vdd} 31.25n {vdd} 31.45n 0 500.5n 0 500.7n {vdd} 531.25n {vdd} 531.45n 0 1000.5n 0 1000.7n {vdd} 1031.25n {vdd} 1031.45n 0 1252n 0 1252.2n {vdd} 1531.25n {vdd} 1531.45n 0 1752n 0 1752.2n {vdd} 2031.25n {vdd} 2031.45n 0 2500.5n 0 2500.7n {vdd} 2531.25n {vdd} 2531.45n 0 2752n 0 2752.2n {vdd} 3000n {vdd} 3000.2n 0)
-rdnn dnn_src dnn_in 1k
-xidnn1 dnn_in dnn_b vdd vss bench_inv
-xidnn2 dnn_b dnn_t vdd vss bench_inv
-vupp upp_src vss pwl(0n 0 1252n 0 1252.2n {vdd} 1498n {vdd} 1498.2n 0 1752n 0 1752.2n {vdd} 1998n {vdd} 1998.2n 0 2752n 0 2752.2n {vdd} 2998n {vdd} 2998.2n 0)
-rupp upp_src upp_in 1k
-xiupp1 upp_in upp_b vdd vss bench_inv
-xiupp2 upp_b upp_t vdd vss bench_inv
-vupn upn_src vss pwl(0n 0 252n 0 252.2n {vdd} 498n {vdd} 498.2n 0 752n 0 752.2n {vdd} 998n {vdd} 998.2n 0 2252n 0 2252.2n {vdd} 2498n {vdd} 2498.2n 0)
-rupn upn_src upn_in 1k
-xiupn1 upn_in upn_b vdd vss bench_inv
-xiupn2 upn_b upn_t vdd vss bench_inv
+* logic requests and complements, bit 1 1 0 0 1 0, half tick h of 15.625 ns
+* iso h2 to h16, up h16 to h32, pull-down of the pulsed side h1 to h2 of the next
+* period, of the other side h17 to h2 of the next, sns h7 to h15
+viso iso_s 0 pwl(0 0 31.25n 0 31.55n {vdd} 250n {vdd} 250.3n 0 531.25n 0 531.55n {vdd} 750n {vdd} 750.3n 0
++ 1031.25n 0 1031.55n {vdd} 1250n {vdd} 1250.3n 0 1531.25n 0 1531.55n {vdd} 1750n {vdd} 1750.3n 0 2031.25n 0
++ 2031.55n {vdd} 2250n {vdd} 2250.3n 0 2531.25n 0 2531.55n {vdd} 2750n {vdd} 2750.3n 0 3031.25n 0 3031.55n
++ {vdd})
+riso iso_s iso 1.5k
+visob isob_s 0 pwl(0 {vdd} 31.25n {vdd} 31.55n 0 250n 0 250.3n {vdd} 531.25n {vdd} 531.55n 0 750n 0 750.3n
++ {vdd} 1031.25n {vdd} 1031.55n 0 1250n 0 1250.3n {vdd} 1531.25n {vdd} 1531.55n 0 1750n 0 1750.3n {vdd}
++ 2031.25n {vdd} 2031.55n 0 2250n 0 2250.3n {vdd} 2531.25n {vdd} 2531.55n 0 2750n 0 2750.3n {vdd} 3031.25n
++ {vdd} 3031.55n 0)
+risob isob_s isob 1.5k
+vdn_p dn_p_s 0 pwl(0 {vdd} 31.25n {vdd} 31.55n 0 265.625n 0 265.925n {vdd} 531.25n {vdd} 531.55n 0 765.625n 0
++ 765.925n {vdd} 1031.25n {vdd} 1031.55n 0 1515.625n 0 1515.925n {vdd} 1531.25n {vdd} 1531.55n 0 2015.625n 0
++ 2015.925n {vdd} 2031.25n {vdd} 2031.55n 0 2265.625n 0 2265.925n {vdd} 2531.25n {vdd} 2531.55n 0 3015.625n 0
++ 3015.925n {vdd} 3031.25n {vdd} 3031.55n 0)
+rdn_p dn_p_s dn_p 1.5k
+vdn_pb dn_pb_s 0 pwl(0 0 31.25n 0 31.55n {vdd} 265.625n {vdd} 265.925n 0 531.25n 0 531.55n {vdd} 765.625n
++ {vdd} 765.925n 0 1031.25n 0 1031.55n {vdd} 1515.625n {vdd} 1515.925n 0 1531.25n 0 1531.55n {vdd} 2015.625n
++ {vdd} 2015.925n 0 2031.25n 0 2031.55n {vdd} 2265.625n {vdd} 2265.925n 0 2531.25n 0 2531.55n {vdd} 3015.625n
++ {vdd} 3015.925n 0 3031.25n 0 3031.55n {vdd})
+rdn_pb dn_pb_s dn_pb 1.5k
+vdn_n dn_n_s 0 pwl(0 {vdd} 31.25n {vdd} 31.55n 0 515.625n 0 515.925n {vdd} 531.25n {vdd} 531.55n 0 1015.625n 0
++ 1015.925n {vdd} 1031.25n {vdd} 1031.55n 0 1265.625n 0 1265.925n {vdd} 1531.25n {vdd} 1531.55n 0 1765.625n 0
++ 1765.925n {vdd} 2031.25n {vdd} 2031.55n 0 2515.625n 0 2515.925n {vdd} 2531.25n {vdd} 2531.55n 0 2765.625n 0
++ 2765.925n {vdd} 3031.25n {vdd} 3031.55n 0)
+rdn_n dn_n_s dn_n 1.5k
+vdn_nb dn_nb_s 0 pwl(0 0 31.25n 0 31.55n {vdd} 515.625n {vdd} 515.925n 0 531.25n 0 531.55n {vdd} 1015.625n
++ {vdd} 1015.925n 0 1031.25n 0 1031.55n {vdd} 1265.625n {vdd} 1265.925n 0 1531.25n 0 1531.55n {vdd} 1765.625n
++ {vdd} 1765.925n 0 2031.25n 0 2031.55n {vdd} 2515.625n {vdd} 2515.925n 0 2531.25n 0 2531.55n {vdd} 2765.625n
++ {vdd} 2765.925n 0 3031.25n 0 3031.55n {vdd})
+rdn_nb dn_nb_s dn_nb 1.5k
+vup_p up_p_s 0 pwl(0 0 1250n 0 1250.3n {vdd} 1500n {vdd} 1500.3n 0 1750n 0 1750.3n {vdd} 2000n {vdd} 2000.3n 0
++ 2750n 0 2750.3n {vdd} 3000n {vdd} 3000.3n 0)
+rup_p up_p_s up_p 1.5k
+vup_pb up_pb_s 0 pwl(0 {vdd} 1250n {vdd} 1250.3n 0 1500n 0 1500.3n {vdd} 1750n {vdd} 1750.3n 0 2000n 0 2000.3n
++ {vdd} 2750n {vdd} 2750.3n 0 3000n 0 3000.3n {vdd})
+rup_pb up_pb_s up_pb 1.5k
+vup_n up_n_s 0 pwl(0 0 250n 0 250.3n {vdd} 500n {vdd} 500.3n 0 750n 0 750.3n {vdd} 1000n {vdd} 1000.3n 0 2250n
++ 0 2250.3n {vdd} 2500n {vdd} 2500.3n 0)
+rup_n up_n_s up_n 1.5k
+vup_nb up_nb_s 0 pwl(0 {vdd} 250n {vdd} 250.3n 0 500n 0 500.3n {vdd} 750n {vdd} 750.3n 0 1000n 0 1000.3n {vdd}
++ 2250n {vdd} 2250.3n 0 2500n 0 2500.3n {vdd})
+rup_nb up_nb_s up_nb 1.5k
+vsns sns_s 0 pwl(0 0 109.375n 0 109.675n {vdd} 234.375n {vdd} 234.675n 0 609.375n 0 609.675n {vdd} 734.375n
++ {vdd} 734.675n 0 1109.375n 0 1109.675n {vdd} 1234.375n {vdd} 1234.675n 0 1609.375n 0 1609.675n {vdd}
++ 1734.375n {vdd} 1734.675n 0 2109.375n 0 2109.675n {vdd} 2234.375n {vdd} 2234.675n 0 2609.375n 0 2609.675n
++ {vdd} 2734.375n {vdd} 2734.675n 0)
+rsns sns_s sns 1.5k
 
 * level shifters, the pull-down ones wired inverted so that they power up on
-xlsiso iso_t iso_b iso_g iso_gb vgn vgn vss vgn vss level_shifter
-xlsdnp dnp_b dnp_t dnp_gb dnp_g vgn vgn vss vgn vss level_shifter
-xlsdnn dnn_b dnn_t dnn_gb dnn_g vgn vgn vss vgn vss level_shifter
-xlsupp upp_t upp_b upp_g upb_p iso_gb dnp_gb vss vhv vgp level_shifter
-xlsupn upn_t upn_b upn_g upb_n iso_gb dnn_gb vss vhv vgp level_shifter
+xlsiso iso isob iso_g iso_gb vss vgn vss level_shifter
+xlsdnp dn_pb dn_p dnp_gb dnp_g vss vgn vss level_shifter
+xlsdnn dn_nb dn_n dnn_gb dnn_g vss vgn vss level_shifter
+xlsupp up_p up_pb upp_g upb_p iso_gb dnp_gb vss vhv vgp level_shifter_bbm
+xlsupn up_n up_nb upn_g upb_n iso_gb dnn_gb vss vhv vgp level_shifter_bbm
 
 xfbp stator_p sum_p upb_p dnp_g iso_g vhv vss fb_switch
 xfbn stator_n sum_n upb_n dnn_g iso_g vhv vss fb_switch
-xexc sns_t rotor excb vdd vss excitation
+xexc sns rotor excb vdd vss excitation
 
 * sensor and pads
 vfn fnoise vss 0
@@ -68,7 +88,7 @@ rcm_n sum_n vcm 1k
 .option method=gear reltol=1e-4
 * the cold operating point needs a start for the gate rails
 .nodeset v(vgn)=2.8 v(vgp)=0.8
-.tran 0.05n 3000n
+.tran 0.05n 3100n 0 1n
 
 .control
 run

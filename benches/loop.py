@@ -3,6 +3,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -10,6 +11,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import netlist  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "rtl"))
+import pins  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SENSOR = dict(c0=7e-12, d0=2e-6, mass=2.64e-7)
@@ -22,9 +26,6 @@ RAMP_NS = 200.0
 CINT_CODE = 44   # 2.3 pF + 44 x 38.6 fF = 4.0 pF, the nominal sensor's code
 CFB_CODE = 3     # (3 + 1) x 5 fF
 FBPATH_BITS = [1, 1, 0, 0, 1, 0]
-MAX_SLIP = 1e-9
-REVERSAL = re.compile(r"time reversal \(([-+.\de]+)->([-+.\de]+)\) in Icarus Shim VPI")
-REVERSAL_LINE = re.compile(r"(?m)^Error: time reversal .* in Icarus Shim VPI!$")
 
 
 def environment():
@@ -53,14 +54,6 @@ def run_spice(deck, folder, name):
     text = log.read_text(errors="replace")
     children = os.times()
 
-    # The Icarus shim cannot step back when ngspice rejects a time step, and says so.
-    # A slip of a few picoseconds in the sequencer's edges is harmless; anything longer fails.
-    slips = [float(ahead) - float(behind) for ahead, behind in REVERSAL.findall(text)]
-    if slips and max(slips) > MAX_SLIP:
-        sys.exit(f"loop: the sequencer's time slipped back by {max(slips):.3g} s in {name}")
-    if slips:
-        print(f"# {name}: {len(slips)} sequencer time slips, largest {max(slips) * 1e12:.3g} ps", flush=True)
-    text = REVERSAL_LINE.sub("", text)
     bad = re.search(r"(?im)^.*(error|timestep too small|simulation\(s\) aborted|cannot|not found).*$", text)
     if done.returncode != 0 or bad:
         sys.exit(f"loop: ngspice {name} failed: {bad.group(0) if bad else 'exit ' + str(done.returncode)} (see {log})")
@@ -90,7 +83,7 @@ def feedback_path(env, folder):
         f".include {env['netlist']}",
         body,
         ".control",
-        f"tran 0.05n {stop:.6g} 0 0.1n",
+        f"tran 0.05n {stop:.6g} 0 1n",
         "set wr_singlescale",
         "wrdata fbpath.txt v(stator_p)-v(rotor) v(stator_n)-v(rotor)",
         ".endc",
@@ -112,33 +105,78 @@ def feedback_path(env, folder):
     return a_fb, cpu
 
 
-def hv_devices():
+def dut_nets():
+    """Bench nets of dilate_loop's ports: the logic's outputs by name, the trim codes as the logic passes them."""
+    subcircuits = netlist.read_subcircuits([ROOT / "cells" / "dilate_loop.sp"])
+    nets = []
+    for port in subcircuits["dilate_loop"][0]:
+        if port == "vss":
+            nets.append("0")
+        elif re.fullmatch(r"(cint|cfb)\d", port):
+            nets.append(f"{port}_q")
+        else:
+            nets.append(port)
+    return nets
+
+
+def devices(models):
     paths = sorted((ROOT / "cells").glob("*.sp"))
     subcircuits = netlist.read_subcircuits(paths)
-    mapping = dict(zip(subcircuits["dilate_loop"][0], DUT_NETS))
-    return netlist.find_devices(subcircuits, "dilate_loop", "xdut", {"sg13_hv_nmos", "sg13_hv_pmos"}, mapping)
+    mapping = dict(zip(subcircuits["dilate_loop"][0], dut_nets()))
+    return netlist.find_devices(subcircuits, "dilate_loop", "xdut", models, mapping)
 
 
-DUT_PORTS = ("vdd vss vhv ibias rotor stator_p stator_n dump rst iso cds fb int cmp clr "
-             "cint0 cint1 cint2 cint3 cint4 cint5 cint6 cfb0 cfb1 cfb2 cfb3 fb_en bit").split()
-DUT_NETS = ["vdd", "0"] + DUT_PORTS[2:]
+def hv_devices():
+    return devices({"sg13_hv_nmos", "sg13_hv_pmos"})
+
+
+def mos_count():
+    return len(devices({"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}))
+
+
+def cosim_lines(vdd, tick):
+    """The logic by d_cosim, Verilator's model copied into the run folder, each output through a kit buffer's resistance.
+
+    The bench clock is an event-driven oscillator: an analog clock would put a breakpoint, and about
+    ten accepted points, on each of its 32 edges a period, most of which move nothing in the circuit.
+    """
+    inputs = [name for name in pins.INPUTS if name != "clk"]
+    outputs = pins.OUTPUTS
+    # d_cosim lists a vector from its top bit
+    return "\n".join([
+        "vclock_control clock_control 0 0",
+        "aclock clock_control clk_d bench_clock",
+        f".model bench_clock d_osc(cntl_array=[-1 1] freq_array=[{1 / tick:.6g} {1 / tick:.6g}] duty_cycle=0.5",
+        "+ init_phase=180 rise_delay=10p fall_delay=10p)",
+        f"alogic_in [{' '.join(inputs)}] [{' '.join(name + '_d' for name in inputs)}] logic_adc",
+        f".model logic_adc adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=10p fall_delay=10p",
+        f"alogic [{' '.join(name + '_d' for name in reversed(pins.INPUTS))}]",
+        f"+ [{' '.join(name + '_d' for name in reversed(outputs))}] logic_rtl",
+        '.model logic_rtl d_cosim simulation="./sequencer.so" delay=1e-9',
+        f"alogic_out [{' '.join(name + '_d' for name in outputs)}] [{' '.join(name + '_a' for name in outputs)}] logic_dac",
+        f".model logic_dac dac_bridge out_low=0 out_high={vdd:.4g} out_undef=0 t_rise=300p t_fall=300p input_load=1e-15",
+        *(f"rlogic_{name} {name}_a {name} 1.5k" for name in outputs),
+    ])
 
 
 def loop_deck(env, cycles, saved, sequencer="cosim", accel_g=None):
-    """The closed-loop deck: dilate_loop, the sensor and the sequencer.
+    """The closed-loop deck: dilate_loop, the sensor and the logic.
 
-    The sequencer runs in Icarus by d_cosim, or as kit standard cells.
+    The logic runs in Icarus by d_cosim, or as kit standard cells.
     """
     period = 1e-6 / env["fs_mhz"]
     tick = period / TICKS
     stop = RESET_NS * 1e-9 + (cycles + 1) * period
     vdd = env["vdd"]
     if sequencer == "cosim":
-        sequencer_lines = (ROOT / "benches" / "sequencer_cosim.inc").read_text().replace("@VVP@", str(ROOT / "build" / "sequencer.vvp"))
+        logic_lines = cosim_lines(vdd, tick)
     else:
-        sequencer_lines = "\n".join([
+        logic_lines = "\n".join([
             f".include {ROOT / 'build' / 'sequencer_cells.sp'}",
-            "xsequencer clk rst_n clr cmp int fb cds iso rst dump vdd 0 sequencer_cells",
+            f"xlogic {' '.join(pins.INPUTS)}",
+            f"+ {' '.join(pins.OUTPUTS)} vdd 0 sequencer_cells",
+            f"vclock clock_source 0 pulse(0 {vdd} {tick / 2:.6g} 0.2n 0.2n {tick / 2 - 0.2e-9:.6g} {tick:.6g})",
+            "rclock clock_source clk 500",
         ])
     accel = env["accel_g"] if accel_g is None else accel_g
     return "\n".join([
@@ -146,20 +184,19 @@ def loop_deck(env, cycles, saved, sequencer="cosim", accel_g=None):
         f".include {env['header']}",
         f".include {env['netlist']}",
         f".include {ROOT / 'cells' / 'dilate_loop.sp'}",
-        sequencer_lines,
+        logic_lines,
         "* supplies and static inputs ramp up from zero, so no operating point is needed",
         f"vsupply vdd 0 pwl(0 0 {RAMP_NS}n {vdd})",
         f"vhigh vhv 0 pwl(0 0 {RAMP_NS}n {env['vhv']})",
         "ibench vdd ibias 10u",
-        f"vclock clock_source 0 pulse(0 {vdd} {tick / 2:.6g} 0.2n 0.2n {tick / 2 - 0.2e-9:.6g} {tick:.6g})",
-        "rclock clock_source clk 500",
-        f"vreset reset_source 0 pwl(0 0 {RESET_NS}n 0 {RESET_NS + 0.2}n {vdd})",
+        # reset releases a quarter tick after a clock edge, clear of both edges
+        f"vreset reset_source 0 pwl(0 0 {RESET_NS + 7.8}n 0 {RESET_NS + 8}n {vdd})",
         "rreset reset_source rst_n 1k",
-        code_sources("cint", CINT_CODE, 7, vdd),
-        code_sources("cfb", CFB_CODE, 4, vdd),
+        code_sources("cint", CINT_CODE, pins.CINT_BITS, vdd),
+        code_sources("cfb", CFB_CODE, pins.CFB_BITS, vdd),
         f"venable enable_source 0 pwl(0 0 {RAMP_NS}n {vdd})",
         "renable enable_source fb_en 1k",
-        "xdut " + " ".join(DUT_NETS) + " dilate_loop",
+        "xdut " + " ".join(dut_nets()) + " dilate_loop",
         "* sensor with its pads and bond wires",
         ".model mems_sensor mems_sensor",
         f"nsensor rotor stator_p stator_n fnoise xnm mems_sensor accel_g={accel} x0=0 v0=0",
@@ -172,7 +209,10 @@ def loop_deck(env, cycles, saved, sequencer="cosim", accel_g=None):
         ".option reltol=1e-3",
         ".save " + " ".join(saved),
         ".control",
-        f"tran 0.5n {stop:.6g} 0 2n uic",
+        "* the bridges need no trtol of 1, which ngspice would otherwise impose on the whole circuit",
+        "set xtrtol=7",
+        f"tran 0.5n {stop:.6g} 0 10n uic",
+        "rusage totiter traniter tranpoints accept rejected",
         "set wr_singlescale",
         "wrdata loop.txt " + " ".join(saved),
         ".endc",
@@ -185,16 +225,19 @@ def whole_loop(env, folder, a_fb):
     tick = period / TICKS
     devices = hv_devices()
     nodes = sorted({node for terminals in devices.values() for node in terminals if node != "0"})
-    watched = ["bit", "dump", "xdut.o1p", "xdut.o1n", "xdut.o2p", "xdut.o2n", "xnm", "xdut.sum_p", "xdut.sum_n"]
+    watched = ["bit", "rst", "xdut.o1p", "xdut.o1n", "xdut.o2p", "xdut.o2n", "xnm", "xdut.sum_p", "xdut.sum_n"]
     saved = watched + [node for node in nodes if node not in watched]
     vdd = env["vdd"]
     deck = loop_deck(env, CYCLES, [f"v({node})" for node in saved])
+    shutil.copy(ROOT / "build" / "sequencer.so", folder / "sequencer.so")
     cpu = run_spice(deck, folder, "loop")
     print(f"# closed loop: {CYCLES} cycles in {cpu / 60:.3g} CPU minutes", flush=True)
+    counts = measure.solver_counts((folder / "loop.log").read_text(errors="replace"))
     table = measure.read_singlescale(folder / "loop.txt", saved)
     times = table["x"]
 
-    edges = measure.rising_edges(times, table["dump"], vdd / 2)
+    # each period starts as rst rises
+    edges = measure.rising_edges(times, table["rst"], vdd / 2)
     if len(edges) < CYCLES:
         raise measure.MeasureError(f"{len(edges)} periods in the record, {CYCLES} needed")
     edges = edges[:CYCLES]
@@ -219,6 +262,9 @@ def whole_loop(env, folder, a_fb):
         "hv_vds_max_v": vds,
         "sum_peak_v": summing,
         "sum_low_v": summing_low,
+        "mos_devices": mos_count(),
+        "iterations_per_period": counts["iterations"] / (CYCLES + RESET_NS * 1e-9 / period),
+        "accepted_per_period": counts["accepted"] / (CYCLES + RESET_NS * 1e-9 / period),
     }, cpu, (worst, side, vgs_device, vds_device)
 
 
@@ -248,6 +294,9 @@ def main():
     folder = env["dir"]
     a_fb, cpu_fbpath = feedback_path(env, folder)
     print(f"a_fb_g = {a_fb:.5g}")
+    print(f"cpu_fbpath_min = {cpu_fbpath / 60:.3g}")
+    if CYCLES == 0:
+        return
     figures, cpu_loop, worst = whole_loop(env, folder, a_fb)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -5,6 +5,7 @@ bench never prints a figure made from a missing or garbled record.
 """
 
 import math
+import re
 
 G0 = 9.80665
 
@@ -267,3 +268,19 @@ def integrate(times, values, start, stop):
     for left, right in zip(points, points[1:]):
         total += 0.5 * (interpolate(times, values, left) + interpolate(times, values, right)) * (right - left)
     return total
+
+
+def solver_counts(log_text):
+    """Transient iterations, accepted and rejected points from ngspice's rusage lines."""
+    wanted = {"Transient iterations": "iterations", "Accepted timepoints": "accepted",
+              "Rejected timepoints": "rejected"}
+    counts = {}
+    for label, key in wanted.items():
+        found = re.findall(rf"(?m)^{label} = (\S+)\s*$", log_text)
+        if not found:
+            raise MeasureError(f"no '{label}' line in the log")
+        try:
+            counts[key] = int(found[-1])
+        except ValueError:
+            raise MeasureError(f"'{label} = {found[-1]}' is not a count") from None
+    return counts

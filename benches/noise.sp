@@ -17,21 +17,29 @@ vhigh_logic high 0 {vdd}
 vcdss cds_s 0 {vdd*cds_on}
 vcdsr cds_r 0 {vdd*(1-cds_on)}
 vc0 cint0 0 {vdd*(floor(code/1) - 2*floor(code/2))}
+vc0b cint0b 0 {vdd*(1 - floor(code/1) + 2*floor(code/2))}
 vc1 cint1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vc1b cint1b 0 {vdd*(1 - floor(code/2) + 2*floor(code/4))}
 vc2 cint2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vc2b cint2b 0 {vdd*(1 - floor(code/4) + 2*floor(code/8))}
 vc3 cint3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+vc3b cint3b 0 {vdd*(1 - floor(code/8) + 2*floor(code/16))}
 vc4 cint4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+vc4b cint4b 0 {vdd*(1 - floor(code/16) + 2*floor(code/32))}
 vc5 cint5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
+vc5b cint5b 0 {vdd*(1 - floor(code/32) + 2*floor(code/64))}
 vc6 cint6 0 {vdd*(floor(code/64) - 2*floor(code/128))}
+vc6b cint6b 0 {vdd*(1 - floor(code/64) + 2*floor(code/128))}
 * noise reference input, only so that .noise has one
 vnref nref 0 dc 0 ac 1
 rnref nref 0 1k
 vgain gain 0 {2*168f*vdd/cint_real}
 
 xfe sum_p sum_n fe_p fe_n s1p s1n s2p s2n excb low cds_s cds_r
-+ cint0 cint1 cint2 cint3 cint4 cint5 cint6 low vcm_fe ib_fe low high high low vdd 0 frontend
++ cint0 cint1 cint2 cint3 cint4 cint5 cint6 cint0b cint1b cint2b cint3b cint4b cint5b cint6b
++ low vcm_fe ib_fe low high high low vdd 0 frontend
 xint1 s1p s1n o1p o1n low high low vcm_fe vcm_int ib_i1 low high high low vdd 0 integrator1
-xint2 s2p s2n o1p o1n o2p o2n low high low high high low high high high high
+xint2 s2p s2n o1p o1n o2p o2n low high low high high low high high high high low low low low
 + low vcm_fe vcm_int ib_i2 low high high low vdd 0 integrator2
 xexc low rotor excb vdd 0 excitation
 xfbp stator_p sum_p vhv low vgn vhv 0 fb_switch

@@ -8,19 +8,19 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop  # noqa: E402
 import measure  # noqa: E402
 
-CYCLES = 40
-FROM_CYCLE = 20
+CYCLES = 16
+FROM_CYCLE = 4
 
 
 def main():
     env = loop.environment()
     folder = env["dir"]
     period = 1e-6 / env["fs_mhz"]
-    saved = ["v(dump)", "i(vsupply)", "i(vhigh)"]
+    saved = ["v(rst)", "i(vsupply)", "i(vhigh)"]
     deck = loop.loop_deck(env, CYCLES, saved, sequencer="cells").replace("wrdata loop.txt", "wrdata power.txt")
     cpu = loop.run_spice(deck, folder, "power")
-    table = measure.read_singlescale(folder / "power.txt", ["dump", "core", "feedback"])
-    edges = measure.rising_edges(table["x"], table["dump"], env["vdd"] / 2)
+    table = measure.read_singlescale(folder / "power.txt", ["rst", "core", "feedback"])
+    edges = measure.rising_edges(table["x"], table["rst"], env["vdd"] / 2)
     if len(edges) < CYCLES:
         raise measure.MeasureError(f"{len(edges)} periods in the record, {CYCLES} needed")
     start, stop = edges[FROM_CYCLE], edges[CYCLES - 1]

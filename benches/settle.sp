@@ -4,11 +4,11 @@ dilate-loop front-end settling
 .param rate=2
 .param per={1u/rate}
 .param tick={per/16}
+.param half={tick/2}
 .param start=0.6u
 .param cint_bit=1
 .param crest=1
 .param imbalance=0.336p
-.param gap=2n
 .param edge=100p
 
 * supplies ramp up from zero, so no operating point is needed
@@ -18,19 +18,19 @@ ibench vdd ibias 10u
 xbias ibias ib_fe ib_i1 ib_i2 vcm_fe vcm_int vgn vgp vdd 0 vhv bias
 vfs fs_read 0 {fs_mhz}
 
-* switch gates as the phase driver makes them, each through a buffer's 1.5 kohm
-vrst rst_s 0 pulse(0 {vdd} {start} {edge} {edge} {2*tick} {per})
-vcm1 cm1_s 0 pulse(0 {vdd} {start+gap} {edge} {edge} {2*tick-2*gap} {per})
-vcm1b cm1b_s 0 pulse({vdd} 0 {start+gap} {edge} {edge} {2*tick-2*gap} {per})
-vcm2 cm2_s 0 pulse({vdd} 0 {start} {edge} {edge} {2*tick} {per})
-vcm2b cm2b_s 0 pulse(0 {vdd} {start} {edge} {edge} {2*tick} {per})
-vcdss cds_s_s 0 pulse(0 {vdd} {start+3*tick} {edge} {edge} {4*tick} {per})
-vcdsr cds_r_s 0 pulse({vdd} 0 {start+3*tick-gap} {edge} {edge} {4*tick+2*gap} {per})
-vsns sns_s 0 pulse(0 {vdd} {start+3*tick+5n} {edge} {edge} {4*tick} {per})
-vints int_s_s 0 pulse(0 {vdd} {start+7*tick} {edge} {edge} {7*tick} {per})
-vintsb int_sb_s 0 pulse({vdd} 0 {start+7*tick} {edge} {edge} {7*tick} {per})
-vintr int_r_s 0 pulse({vdd} 0 {start+7*tick-gap} {edge} {edge} {7*tick+2*gap} {per})
-vintrb int_rb_s 0 pulse(0 {vdd} {start+7*tick-gap} {edge} {edge} {7*tick+2*gap} {per})
+* switch gates on the logic's half ticks, each through a buffer's 1.5 kohm
+vrst rst_s 0 pulse(0 {vdd} {start} {edge} {edge} {4*half} {per})
+vcm1 cm1_s 0 pulse(0 {vdd} {start+half} {edge} {edge} {2*half} {per})
+vcm1b cm1b_s 0 pulse({vdd} 0 {start+half} {edge} {edge} {2*half} {per})
+vcm2 cm2_s 0 pulse({vdd} 0 {start} {edge} {edge} {4*half} {per})
+vcm2b cm2b_s 0 pulse(0 {vdd} {start} {edge} {edge} {4*half} {per})
+vcdss cds_s_s 0 pulse(0 {vdd} {start+7*half} {edge} {edge} {7*half} {per})
+vcdsr cds_r_s 0 pulse({vdd} 0 {start+6*half} {edge} {edge} {9*half} {per})
+vsns sns_s 0 pulse(0 {vdd} {start+7*half} {edge} {edge} {8*half} {per})
+vints int_s_s 0 pulse(0 {vdd} {start+15*half} {edge} {edge} {12*half} {per})
+vintsb int_sb_s 0 pulse({vdd} 0 {start+15*half} {edge} {edge} {12*half} {per})
+vintr int_r_s 0 pulse({vdd} 0 {start+14*half} {edge} {edge} {14*half} {per})
+vintrb int_rb_s 0 pulse(0 {vdd} {start+14*half} {edge} {edge} {14*half} {per})
 vclr clr_s 0 pwl(0 0 200n {vdd} {start-tick} {vdd} {start-tick+edge} 0)
 rrst rst_s rst_g 1.5k
 rcm1 cm1_s cm1 1.5k
@@ -48,26 +48,34 @@ rclr clr_s clrc 1.5k
 vlow low 0 0
 vhigh_logic high 0 {vdd}
 
-* hv gates at the level shifters' swing: iso during ticks 1 to 7, pull-downs on from fb to the next dump
-viso iso_s 0 pulse(0 {vhv-0.65} {start+tick} 0.5n 0.5n {7*tick} {per})
-vdn dn_s 0 pulse({vhv-0.65} 0 {start+tick-gap} 0.5n 0.5n {7*tick+2*gap} {per})
+* hv gates at the level shifters' swing: iso from half tick 2 to 16, pull-downs on from 17 to the next 2
+viso iso_s 0 pulse(0 {vhv-0.65} {start+2*half} 0.5n 0.5n {14*half} {per})
+vdn dn_s 0 pulse({vhv-0.65} 0 {start+2*half} 0.5n 0.5n {15*half} {per})
 riso iso_s iso_g 1k
 rdn dn_s dn_g 1k
 
 * largest c_int code unless cint_bit is 0, top cfb code
 vc0 cint0 0 pwl(0 0 200n {vdd*cint_bit})
+vc0b cint0b 0 pwl(0 0 200n {vdd*(1-cint_bit)})
 vc1 cint1 0 pwl(0 0 200n {vdd*cint_bit})
+vc1b cint1b 0 pwl(0 0 200n {vdd*(1-cint_bit)})
 vc2 cint2 0 pwl(0 0 200n {vdd*cint_bit})
+vc2b cint2b 0 pwl(0 0 200n {vdd*(1-cint_bit)})
 vc3 cint3 0 pwl(0 0 200n {vdd*cint_bit})
+vc3b cint3b 0 pwl(0 0 200n {vdd*(1-cint_bit)})
 vc4 cint4 0 pwl(0 0 200n {vdd*cint_bit})
+vc4b cint4b 0 pwl(0 0 200n {vdd*(1-cint_bit)})
 vc5 cint5 0 pwl(0 0 200n {vdd*cint_bit})
+vc5b cint5b 0 pwl(0 0 200n {vdd*(1-cint_bit)})
 vc6 cint6 0 pwl(0 0 200n {vdd*cint_bit})
+vc6b cint6b 0 pwl(0 0 200n {vdd*(1-cint_bit)})
 
 * front end loaded by both integrators, with its switches and excitation
 xfe sum_p sum_n fe_p fe_n s1p s1n s2p s2n excb rst_g cds_s cds_r
-+ cint0 cint1 cint2 cint3 cint4 cint5 cint6 clrc vcm_fe ib_fe cm1 cm1b cm2 cm2b vdd 0 frontend
++ cint0 cint1 cint2 cint3 cint4 cint5 cint6 cint0b cint1b cint2b cint3b cint4b cint5b cint6b
++ clrc vcm_fe ib_fe cm1 cm1b cm2 cm2b vdd 0 frontend
 xint1 s1p s1n o1p o1n low high clrc vcm_fe vcm_int ib_i1 cm1 cm1b cm2 cm2b vdd 0 integrator1
-xint2 s2p s2n o1p o1n o2p o2n low high int_s int_sb int_r int_rb high high high high
+xint2 s2p s2n o1p o1n o2p o2n low high int_s int_sb int_r int_rb high high high high low low low low
 + clrc vcm_fe vcm_int ib_i2 cm1 cm1b cm2 cm2b vdd 0 integrator2
 xexc sns rotor excb vdd 0 excitation
 xfbp stator_p sum_p vhv dn_g iso_g vhv 0 fb_switch

@@ -1,4 +1,4 @@
-.subckt comparator inp inn cmp dump clr bit bitb vdd vss
+.subckt comparator inp inn cmp q vdd vss
 
 * strongarm
 xmtail tail cmp vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ fast start, a fifth of the pair width
@@ -30,22 +30,6 @@ xmq_na q ip vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.
 xmq_nb q qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ nor pulldown
 xmq_pa q_x ip vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ series pullup
 xmq_pb q qb q_x vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ series pullup
-xmdummy_n q vss q_dummy vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ matches the register gate on qb
-xmdummy_p q vdd q_dummy vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ matches the register gate on qb
-
-* bit register, transparent while dump is high
-xmdumpb_n dumpb dump vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ local complement
-xmdumpb_p dumpb dump vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ local complement
-xmload_n store dump qb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ input gate
-xmload_p store dumpb qb vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ input gate
-xmhold_n store dumpb bitb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ feedback gate, weaker than the input
-xmhold_p store dump bitb vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ feedback gate, weaker than the input
-xmbit_na bit store vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ nor with clear, drives the phase driver
-xmbit_nb bit clr vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ clear pulls bit low
-xmbit_pa bit_x clr vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ series pullup
-xmbit_pb bit store bit_x vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ series pullup
-xmbitb_n bitb bit vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ output and feedback
-xmbitb_p bitb bit vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ output and feedback
 
 * wire loads
 xc_inp inp vss cparasitic c=5f
@@ -57,10 +41,6 @@ xc_outm outm vss cparasitic c=2f
 xc_outp outp vss cparasitic c=2f
 xc_im im vss cparasitic c=1f
 xc_ip ip vss cparasitic c=1f
-xc_q q vss cparasitic c=2f
+xc_q q vss cparasitic c=10f
 xc_qb qb vss cparasitic c=2f
-xc_dumpb dumpb vss cparasitic c=2f
-xc_store store vss cparasitic c=1f
-xc_bit bit vss cparasitic c=5f
-xc_bitb bitb vss cparasitic c=5f
 .ends comparator

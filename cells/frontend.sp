@@ -1,5 +1,6 @@
 .subckt frontend sum_p sum_n fe_p fe_n s1p s1n s2p s2n excb rst_g cds_s cds_r
-+ cint0 cint1 cint2 cint3 cint4 cint5 cint6 clrc vcm_fe ib cm1 cm1b cm2 cm2b vdd vss
++ cint0 cint1 cint2 cint3 cint4 cint5 cint6 cint0b cint1b cint2b cint3b cint4b cint5b cint6b
++ clrc vcm_fe ib cm1 cm1b cm2 cm2b vdd vss
 
 * charge amplifier, outputs named by the summing node they feed back to
 xota sum_p sum_n fe_n fe_p vcm_fe ib cm1 cm1b cm2 cm2b clrc vdd vss ota units=14 comp=0
@@ -27,22 +28,6 @@ xcb5p sum_p b5p cap_cmim w=28.64u l=28.64u
 xcb5n sum_n b5n cap_cmim w=28.64u l=28.64u
 xcb6p sum_p b6p cap_cmim w=40.53u l=40.53u
 xcb6n sum_n b6n cap_cmim w=40.53u l=40.53u
-
-* code inverters
-xi0p cint0b cint0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ static, minimum
-xi0n cint0b cint0 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xi1p cint1b cint1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xi1n cint1b cint1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xi2p cint2b cint2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xi2n cint2b cint2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xi3p cint3b cint3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xi3n cint3b cint3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xi4p cint4b cint4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xi4n cint4b cint4 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xi5p cint5b cint5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xi5n cint5b cint5 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xi6p cint6b cint6 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xi6n cint6b cint6 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * bank switches, width scaled with the bit so that r*c stays under 0.2 ns
 xs0op b0p cint0 fe_p vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -1,4 +1,5 @@
 .subckt integrator2 s2p s2n o1p o1n o2p o2n bitd bitdb int_s int_sb int_r int_rb cfb0 cfb1 cfb2 cfb3
++ cfb0b cfb1b cfb2b cfb3b
 + clrc vcm_fe vcm_int ib cm1 cm1b cm2 cm2b vdd vss
 
 * outputs named by the summing node they feed back to
@@ -50,16 +51,6 @@ xt3p re3p cfb2b vcm_fe vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.
 xt3n re3n cfb2b vcm_fe vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xt4p re4p cfb3b vcm_fe vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xt4n re4n cfb3b vcm_fe vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
-* code inverters
-xi0p cfb0b cfb0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xi0n cfb0b cfb0 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xi1p cfb1b cfb1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xi1n cfb1b cfb1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xi2p cfb2b cfb2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xi2n cfb2b cfb2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xi3p cfb3b cfb3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xi3n cfb3b cfb3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * e plate drivers: the held bit during int, vcm_int otherwise
 xbep lep int_s bp vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

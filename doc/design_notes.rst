@@ -51,14 +51,52 @@ the phase driver, the level shifters and the comparator switch at every edge. It
 with both integrators, the excitation, the isolation switches and the bias, with the switch gates driven
 from sources through 1.5 kohm, which takes a few minutes a corner.
 
-The Icarus shim cannot step back when ngspice rejects a time step, and prints "time reversal" for each
-such slip. The slips seen were about 6 ps, so the loop bench accepts slips up to 1 ns and fails on any
-longer one. The sequencer's outputs now change 1 ns after the clock with 300 ps edges, as a kit
-flip-flop and buffer would; with 1 ps and 100 ps a run stopped with "timestep too small" on ``clr``,
-although the failures that came later show that this was not their only cause.
-
 In the settle deck, vectors made with ``let`` were lost at each ``reset`` and ``tran``, because each run
 opens a new plot. The results of each run are kept in shell variables instead.
+
+Logic and cosimulation
+----------------------
+
+The phase driver's functions moved into rtl/sequencer.sv, which now makes every switch phase, its
+complement, the bit register, the gating of the held bit into up, dn and iso, and the trim codes with
+their complements, on half ticks from both clock edges. Under Icarus through d_cosim the loop deck then
+stopped advancing at the first time step, with ngspice using all of its CPU and printing nothing. The
+same module ran in a plain Icarus testbench. Runs with subsets of the outputs (up to 16 of the 49 bits)
+advanced, and adding the pull-up requests stopped them again; a module that passed its inputs straight
+to its outputs also stopped. The cause inside the shim was not found. The same source built by
+Verilator through ngspice's ``vlnggen`` script runs every case, so the loop bench now uses it
+(``make build`` writes build/sequencer.so); the unit tests still run the RTL in Icarus.
+
+ngspice lower-cases the string parameters of a d_cosim model, so a library path with capitals is not
+found, and a misspelt path only warns ("mismatched XSPICE/co-simulator input counts") and runs with
+the logic missing. The loop bench copies the library into its run folder and names it ``./sequencer.so``.
+
+The registers first had a synchronous reset. Until the first clock edge every output was unknown,
+and the outputs made of a rising-edge and a falling-edge register stayed unknown for another half
+tick. The reset now asserts asynchronously and releases a quarter tick away from both clock edges in
+the benches.
+
+The comparator's bit register and the phase driver's starved delay stages are gone. Every
+non-overlap is a whole half tick, except the gaps around the force pulse, which the pull-up
+shifters' interlock makes. The pulsed electrode's pull-down closes at half tick 1, after the pulse has
+ended at half tick 0, so the pulse keeps its 16 half ticks and the stator floats at vhv for about
+12 ns before it is discharged. That raised a_fb at tt from 3.646 to 3.887 g in the feedback-path run;
+the reference density follows a_fb, so the loop's figures are unaffected.
+
+Level shifters
+--------------
+
+The five shifters of the first cut had 30 devices each. The iso and pull-down shifters are now 12-device
+cells (level_shifter) and the two pull-up shifters 16-device cells with the interlock
+(level_shifter_bbm), because the logic gives each request with its complement. In the 12-device cell a
+6 um input at 1.08 V first fought a 1/0.5 um latch pull-up for 33 ns at ss_cold; weaker latch pMOS
+(0.5/1 and 0.5/2 um) fixed it. At ff_cold the 0.3 ns input edge coupled the latch nodes to -0.4 V,
+which put 3.37 V across the gates of the vgn-domain devices; larger first inverters and 6 um inputs cut
+that to -0.29 V and 3.255 V. In the interlocked cell, a clamp gated from vgp left the five-device set
+stack too weak at ss_cold, and a weaker latch pull-up then took 16.8 ns to turn off and overlapped the
+next pull-down. The clamp is now gated from vss, the set stack is 16 um wide and the pull-up is 1/0.5 um:
+4.1 ns on and 5.5 ns off at ss_cold. A cascode nMOS with its gate on vtop keeps every enable device
+within 2.7 V, so no enable gate sees vhv across its oxide.
 
 Feedback path
 -------------
@@ -72,12 +110,15 @@ stack node pushed below ground (keepers), and shifters that powered up with the 
 the corners and crossed 2 ns apart, because inverter on-resistance set them. A series rppd of about 95 ohm
 with wide switches now sets 3.2 to 4.3 ns with crossings within 0.31 ns.
 
-Two faults are still open. HV |VDS| reaches 3.81 V at the 3.6 V corners, on the up-shifter's input nMOS,
-whose stack node is pushed to -0.2 V as its enable falls. While vhv ramps up before vdd, a pull-up gate
-starts low for a moment and a stator rises to about 1 V.
+The first cut's shifters put 3.81 V of |VDS| on the up-shifter's input nMOS at the 3.6 V corners, and a
+pull-up gate started low for a moment while vhv ramped before vdd. The new shifters keep every one of
+their own devices within 3.255 V of |VGS|, |VGD| and |VDS| (ff_cold), and in power-up design runs at
+every corner, in both supply orders, the pull-up gates stayed within 0.4 V of vhv and each stator
+below 14 mV. Those power-up runs are design scripts, not a bench yet. The unstacked fb_switch still
+holds up to 3.654 V across a gate oxide (VGD at ff_cold).
 
-Sequencer, phase driver and comparator
---------------------------------------
+First-cut sequencer, phase driver and comparator
+------------------------------------------------
 
 d_cosim lists vector bits from the most significant one, so the sequencer first saw clk and rst_n
 swapped. Yosys' ``check`` reported every output as undriven until the Liberty file was read with

@@ -13,22 +13,15 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import pins  # noqa: E402
+
 SUBCKT_NAME = "sequencer_cells"
 
 # vector bits of the cosimulated module and their pins, in pin order
-PORTS = [
-    ("in_vec[0]", "clk"),
-    ("in_vec[1]", "rst_n"),
-    ("out_vec[7]", "clr"),
-    ("out_vec[6]", "cmp"),
-    ("out_vec[5]", "int"),
-    ("out_vec[4]", "fb"),
-    ("out_vec[3]", "cds"),
-    ("out_vec[2]", "iso"),
-    ("out_vec[1]", "rst"),
-    ("out_vec[0]", "dump"),
-]
+PORTS = pins.ports()
 SUPPLIES = ("vdd", "vss")
+PIN_NAMES = {pin for _, pin in PORTS} | set(SUPPLIES)
 TIE_CELLS = {"0": ("sg13g2_tielo", "L_LO"), "1": ("sg13g2_tiehi", "L_HI")}
 
 KIT_STDCELL = os.path.join("ihp-sg13g2", "libs.ref", "sg13g2_stdcell")
@@ -269,6 +262,9 @@ def spice_name(bit):
     name = re.sub(r"[^A-Za-z0-9_]", "_", bit.replace("[", "_").replace("]", ""))
     if not re.match(r"[A-Za-z]", name):
         name = "n" + name
+    # inner nets must not take a pin's name
+    if name in PIN_NAMES or name.startswith("i_"):
+        name = "i_" + name
     return name
 
 

@@ -248,3 +248,29 @@ def test_rising_edges_interpolates_and_ignores_falling():
     assert measure.rising_edges(times, [1.0 - v for v in values], 0.6) == [pytest.approx(1.6)]
     with pytest.raises(MeasureError):
         measure.rising_edges(times, values[:-1], 0.6)
+
+
+# solver counts from rusage
+
+RUSAGE = """Total iterations = 43540
+Transient iterations = 43534
+Transient timepoints = 14290
+Accepted timepoints = 12269
+Rejected timepoints = 2020
+"""
+
+
+def test_solver_counts_known_values():
+    assert measure.solver_counts(RUSAGE) == {"iterations": 43534, "accepted": 12269, "rejected": 2020}
+
+
+def test_solver_counts_takes_the_transient_line_not_the_total():
+    swapped = RUSAGE.replace("Total iterations = 43540", "Total iterations = 1")
+    assert measure.solver_counts(swapped)["iterations"] == 43534
+
+
+@pytest.mark.parametrize("text", [RUSAGE.replace("Accepted timepoints = 12269\n", ""),
+                                  RUSAGE.replace("= 2020", "= many"), ""])
+def test_solver_counts_rejects_missing_or_garbled_lines(text):
+    with pytest.raises(MeasureError):
+        measure.solver_counts(text)

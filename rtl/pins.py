@@ -1,0 +1,27 @@
+"""Bit order of the logic's two vectors, shared by the benches and the gate-to-SPICE converter."""
+
+CINT_BITS = 7
+CFB_BITS = 4
+
+INPUTS = (
+    ["clk", "rst_n", "decision", "fb_en"]
+    + [f"cint{index}" for index in range(CINT_BITS)]
+    + [f"cfb{index}" for index in range(CFB_BITS)]
+)
+
+OUTPUTS = (
+    ["clr", "rst", "cm1", "cm1b", "cm2", "cm2b", "cds_s", "cds_r", "sns",
+     "int_s", "int_sb", "int_r", "int_rb", "cmp", "iso", "isob",
+     "up_p", "up_pb", "up_n", "up_nb", "dn_p", "dn_pb", "dn_n", "dn_nb",
+     "bitd", "bitdb", "bit"]
+    + [f"cint{index}_q" for index in range(CINT_BITS)]
+    + [f"cint{index}b" for index in range(CINT_BITS)]
+    + [f"cfb{index}_q" for index in range(CFB_BITS)]
+    + [f"cfb{index}b" for index in range(CFB_BITS)]
+)
+
+
+def ports():
+    """(vector bit, pin name) pairs, inputs first, each vector from bit 0."""
+    return ([(f"in_vec[{index}]", name) for index, name in enumerate(INPUTS)]
+            + [(f"out_vec[{index}]", name) for index, name in enumerate(OUTPUTS)])
