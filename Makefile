@@ -44,7 +44,7 @@ test: deps build unit signoff
 
 # the main job runs longer than the loop bench's limit in the sign-off run
 loop: deps build
-	sed 's/^minutes = 40$$/minutes = 180/' signoff/dilate_loop.toml > build/loop.toml
+	sed '/^name = "loop"/,/^minutes/ s/^minutes = .*/minutes = 180/' signoff/dilate_loop.toml > build/loop.toml
 	signoff sim build/loop.toml loop --corner tt --samples 0 --at accel_g=$(ACCEL_G) --out build/loop
 	@cp build/loop/spec/loop/tt*/loop.png build/loop.png && echo "plot: build/loop.png"
 

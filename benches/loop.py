@@ -248,7 +248,7 @@ def whole_loop(env, folder, a_fb):
     margin, worst, side = measure.rail_margin(times, outputs, 0.0, vdd, edges[SWING_FROM])
     window_start = edges[CYCLES - WINDOW]
     excursion = max(abs(value) for time, value in zip(times, table["xnm"]) if time >= window_start)
-    (vgs, vgs_device), (vds, vds_device) = measure.device_stress(table, devices, start=0.0, times=times)
+    (vgs, vgs_device), (vgd, vgd_device), (vds, vds_device) = measure.device_stress(table, devices, start=0.0, times=times)
     summing = max(max(table["xdut.sum_p"]), max(table["xdut.sum_n"]))
     summing_low = min(min(table["xdut.sum_p"]), min(table["xdut.sum_n"]))
     plot(folder, times, table, edges, bits, period)
@@ -259,13 +259,14 @@ def whole_loop(env, folder, a_fb):
         "swing_margin_v": margin,
         "excursion_nm": excursion,
         "hv_vgs_max_v": vgs,
+        "hv_vgd_max_v": vgd,
         "hv_vds_max_v": vds,
         "sum_peak_v": summing,
         "sum_low_v": summing_low,
         "mos_devices": mos_count(),
         "iterations_per_period": counts["iterations"] / (CYCLES + RESET_NS * 1e-9 / period),
         "accepted_per_period": counts["accepted"] / (CYCLES + RESET_NS * 1e-9 / period),
-    }, cpu, (worst, side, vgs_device, vds_device)
+    }, cpu, (worst, side, vgs_device, vgd_device, vds_device)
 
 
 def plot(folder, times, table, edges, bits, period):
@@ -301,7 +302,7 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"cpu_loop_min = {(cpu_loop - cpu_fbpath) / 60:.4g}")
-    print(f"# swing set by {worst[0]} ({worst[1]} rail), |vgs| by {worst[2]}, |vds| by {worst[3]}")
+    print(f"# swing set by {worst[0]} ({worst[1]} rail), |vgs| by {worst[2]}, |vgd| by {worst[3]}, |vds| by {worst[4]}")
 
 
 if __name__ == "__main__":

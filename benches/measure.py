@@ -209,14 +209,14 @@ def folded_density(frequencies, density, sample_rate):
 
 
 def device_stress(waveforms, devices, start=0.0, times=None):
-    """Largest |VGS| and |VDS| over a run, with the device that sets each.
+    """Largest |VGS|, |VGD| and |VDS| over a run, with the device that sets each.
 
     `devices` maps a device name to its (drain, gate, source) node names,
     `waveforms` maps node names to voltage lists; a node named '0' is ground.
     """
     if not devices:
         raise MeasureError("no devices")
-    worst = {"vgs": (None, None), "vds": (None, None)}
+    worst = {"vgs": (None, None), "vgd": (None, None), "vds": (None, None)}
     for name, (drain, gate, source) in devices.items():
         volts = {}
         for node in (drain, gate, source):
@@ -233,13 +233,13 @@ def device_stress(waveforms, devices, start=0.0, times=None):
         def at(node, index):
             return 0.0 if node == "0" else volts[node][index]
 
-        for key, (first, second) in (("vgs", (gate, source)), ("vds", (drain, source))):
+        for key, (first, second) in (("vgs", (gate, source)), ("vgd", (gate, drain)), ("vds", (drain, source))):
             peak = max((abs(at(first, index) - at(second, index)) for index in keep), default=None)
             if peak is None:
                 raise MeasureError(f"{name}: no samples")
             if worst[key][0] is None or peak > worst[key][0]:
                 worst[key] = (peak, name)
-    return worst["vgs"], worst["vds"]
+    return worst["vgs"], worst["vgd"], worst["vds"]
 
 
 def mean_power(times, supplies, start, stop):

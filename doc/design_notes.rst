@@ -114,7 +114,10 @@ The first cut's shifters put 3.81 V of |VDS| on the up-shifter's input nMOS at t
 pull-up gate started low for a moment while vhv ramped before vdd. The new shifters keep every one of
 their own devices within 3.255 V of |VGS|, |VGD| and |VDS| (ff_cold), and in power-up design runs at
 every corner, in both supply orders, the pull-up gates stayed within 0.4 V of vhv and each stator
-below 14 mV. Those power-up runs are design scripts, not a bench yet. The unstacked fb_switch still
+below 14 mV. The powerup bench now runs both orders with 10 us ramps at every corner, with the stators
+loaded as in the sensor. The pull-up gates stay within 0.29 V of vhv (ss_cold), each stator below
+12 mV and the iso gate below 0.1 V. The kit's smallest threshold of the 160 um pull-up is 0.62 V (ff_cold,
+|VDS| of 3 V), so the gate goal is 0.5 V. The unstacked fb_switch still
 holds up to 3.654 V across a gate oxide (VGD at ff_cold).
 
 First-cut sequencer, phase driver and comparator

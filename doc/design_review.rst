@@ -40,8 +40,10 @@ plan and the specification, with no simulation.
      - A bit that changes inside the force pulse moves the pulse edge by the comparator's decision
        time, and both HV pairs switch together.
      - serious
-     - Bit register loaded at dump, held for the whole period, non-overlap after it.
-     - loop bench's feedback-path run (a_fb from both bit values). A bench of equal pulse areas and
+     - Bit register loaded at dump, held for the whole period, non-overlap after it. The register and
+       the gating of the held bit are now in the logic.
+     - loop bench's feedback-path run (a_fb from both bit values); tests/test_sequencer.py (the held bit
+       steers exactly one pulse of 16 half ticks a period). A bench of equal pulse areas and
        pull-up/pull-down overlap per electrode is not built yet.
    * - R5
      - sns overlapped fb, and C_REF returned with the stators isolated.
@@ -61,15 +63,15 @@ plan and the specification, with no simulation.
    * - R8
      - A 300-cycle loop run and the whole sign-off run overrun their time.
      - serious
-     - 32 MHz bench clock, sub-tick edges from phase_driver, timed 30-cycle run.
-     - CPU time recorded in doc/design_notes.rst. The loop run is still over its time, see there.
+     - 32 MHz bench clock, sub-tick edges from phase_driver, timed 30-cycle run. Superseded by R20.
+     - See R20.
    * - R9
      - Cross-coupled level shifters power up in arbitrary states with vhv before vdd.
      - serious
      - Shifters power up with pull-ups off, pull-downs on and iso off; the sequencer's reset clears the
        bit register and holds fb off until the first decision.
-     - power-up runs of the level shifter (design runs, not a bench yet); loop bench from reset.
-       Power-up benches and the stopped-clock model run are not built yet.
+     - powerup bench in both supply orders at every corner, held by goals; loop bench from reset.
+       The stopped-clock model run is not built yet.
    * - R10
      - 4 MHz settling needs about twice the front-end current; the smallest C_INT settles slowest.
      - minor
@@ -98,6 +100,82 @@ plan and the specification, with no simulation.
      - minor
      - Settle cases at 0.85 and 1.15 of C_REF; CMFB recovers within the phase.
      - settle bench (error_crest085_pct, error_crest115_pct). Exist.
+   * - R15
+     - Off HV switches hold the full vhv across their gate oxide at the 3.6 V corners, and a shifter's
+       stack node is pushed below ground.
+     - serious
+     - Stacked fb_switch pairs on decoupled fixed rails; shifter stack nodes held.
+     - The new shifters keep their own devices within 3.255 V (design runs at four corners). The loop
+       bench prints hv_vgs_max_v, hv_vgd_max_v and hv_vds_max_v; goals on VGS and VDS exist, the VGD goal
+       and the stacked fb_switch are not built yet.
+   * - R16
+     - Integrator1's 1/f noise enters the loop unreduced.
+     - serious
+     - integrator1 chopped at f_s/2; the estimate counts in-band density outside the CDS.
+     - Not built yet.
+   * - R17
+     - 42 dB of OTA gain makes the readout gain move with corner.
+     - serious
+     - At least 66 dB in every instance at its own output common mode.
+     - Not built yet; ota_ac does not print each instance's DC gain yet.
+   * - R18
+     - The front end misses 0.1% settling at every corner.
+     - serious
+     - Faster closed loop, stators' recharge kept off the ota, faster CMFB, longer release interval.
+     - settle bench (fe_settling). Exists; the row is still missed, and the fixes are not built yet.
+   * - R19
+     - ota_ac measured copies of the loops, not the cells.
+     - serious
+     - Break the loops of the cells themselves.
+     - Not built yet.
+   * - R20
+     - A whole-loop run costs four times what CI can give.
+     - serious
+     - Phase driver into the logic, smaller shifters, code complements from the logic, solver
+       settings chosen against a reference run.
+     - loop bench prints mos_devices, iterations_per_period, accepted_per_period and cpu_loop_min;
+       doc/simulation_budget.rst records them. Exists. The reference run for the solver settings is not
+       made yet.
+   * - R21
+     - vcm_fe is kicked by about 50 mV every period.
+     - minor
+     - A buffer, or decoupling for under 5 mV.
+     - Not built yet.
+   * - R22
+     - A pull-up can turn on while vhv ramps before vdd.
+     - serious
+     - Pull-up gates held off by a path that needs no vdd.
+     - powerup bench, both supply orders at every corner: pull-up gates within 0.29 V of vhv, held by
+       goals at 0.5 V. Exists.
+   * - R23
+     - Half-tick gaps around the force pulse cut the feedback force.
+     - serious
+     - The pulse keeps 16 half ticks; its gaps are made on the HV side.
+     - The pull-up shifter's interlock makes the gap before the pulse; the pulsed electrode's pull-down
+       closes a half tick after the pulse ends, outside it. a_fb is printed by the feedback-path run; the
+       shifters' delays are not printed by a bench yet.
+   * - R24
+     - The device budget was below what the revised block list needs.
+     - serious
+     - A cap of 360 PSP devices.
+     - loop bench (mos_devices, 327). Exists.
+   * - R25
+     - The bench clock sets a floor of accepted points.
+     - serious
+     - Count iterations and CPU, not points; save on devices, instants and settings.
+     - The loop deck's clock is an event-driven oscillator, which puts no breakpoint on the analog
+       side; the bench prints its iterations and points a period. Exists.
+   * - R26
+     - The stators' recharge would kick vcm_fe.
+     - serious
+     - Stators precharged from a node of their own.
+     - Not built yet.
+   * - R27
+     - A 200 ohm pull-up cannot bring a stator within 2% in 5 ns.
+     - moderate
+     - A 60 ohm pull-up stack, a shifter sized for its gate, decoupled rails.
+     - The unstacked 160 um pull-up reached 98% of vhv 1.9 to 3.9 ns after its gate's 50% point in
+       design runs. The stacked switch is not built yet.
    * - S1
      - Trim repeated at each corner's own rail never tests a part's stored codes at another supply;
        force grows 1.44 times from 3.0 to 3.6 V.
@@ -115,7 +193,8 @@ plan and the specification, with no simulation.
      - The 2 ns non-overlap between iso and the pull-up is made before separate level shifters, whose
        delays can differ by several ns at ss_cold, so vhv can reach a 1.2 V summing node.
      - serious
-     - Pull-up enable interlocked at the HV side with the shifted iso and pull-down gates.
+     - Pull-up enable interlocked at the HV side with the shifted iso and pull-down gates
+       (level_shifter_bbm).
      - loop bench (sum_peak_v, held by a goal at the sg13_lv rating of 1.65 V). Exists, with the runs not
        finishing yet. A design run of the feedback path alone gave at most 0.78 V on the summing nodes and no
        overlap at any corner.

@@ -174,19 +174,28 @@ def test_folded_density_rejects_bad_records(frequencies, density):
 # device stress
 
 def test_device_stress_picks_worst_in_both_orders():
-    waveforms = {"a": [0.0, 3.0], "b": [0.0, 3.4], "c": [0.1, 0.2]}
-    first = {"m1": ("a", "a", "0"), "m2": ("c", "b", "0")}
+    waveforms = {"a": [0.0, 3.0], "b": [0.0, 3.4], "c": [0.1, 0.2], "d": [3.5, 3.5]}
+    first = {"m1": ("a", "a", "0"), "m2": ("c", "b", "0"), "m3": ("d", "0", "c")}
     second = dict(reversed(list(first.items())))
     for devices in (first, second):
-        (vgs, vgs_device), (vds, vds_device) = measure.device_stress(waveforms, devices)
+        (vgs, vgs_device), (vgd, vgd_device), (vds, vds_device) = measure.device_stress(waveforms, devices)
         assert (vgs, vgs_device) == (pytest.approx(3.4), "m2")
-        assert (vds, vds_device) == (pytest.approx(3.0), "m1")
+        assert (vgd, vgd_device) == (pytest.approx(3.5), "m3")
+        assert (vds, vds_device) == (pytest.approx(3.4), "m3")
 
 
 def test_device_stress_sees_negative_gate_source():
     waveforms = {"g": [0.0, 0.3], "s": [3.6, 3.6]}
-    (vgs, _), _ = measure.device_stress(waveforms, {"pmos": ("s", "g", "s")})
+    (vgs, _), (vgd, _), _ = measure.device_stress(waveforms, {"pmos": ("s", "g", "s")})
     assert vgs == pytest.approx(3.6)
+    assert vgd == pytest.approx(3.6)
+
+
+def test_device_stress_keeps_gate_drain_apart_from_gate_source():
+    # an off switch: gate and source at 0, drain at 3.6 V, so only vgd and vds see it
+    waveforms = {"d": [3.6, 3.6]}
+    (vgs, _), (vgd, _), (vds, _) = measure.device_stress(waveforms, {"off": ("d", "0", "0")})
+    assert (vgs, vgd, vds) == (pytest.approx(0.0), pytest.approx(3.6), pytest.approx(3.6))
 
 
 def test_device_stress_rejects_missing_nodes():
