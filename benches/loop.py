@@ -134,23 +134,15 @@ def mos_count():
     return len(devices({"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}))
 
 
-def cosim_lines(vdd, tick):
-    """The logic by d_cosim, Verilator's model copied into the run folder, each output through a kit buffer's resistance.
-
-    The bench clock is an event-driven oscillator: an analog clock would put a breakpoint, and about
-    ten accepted points, on each of its 32 edges a period, most of which move nothing in the circuit.
-    """
-    inputs = [name for name in pins.INPUTS if name != "clk"]
+def cosim_lines(vdd):
+    """The logic by d_cosim, Verilator's model copied into the run folder, each output through a kit buffer's resistance."""
+    inputs = pins.INPUTS
     outputs = pins.OUTPUTS
     # d_cosim lists a vector from its top bit
     return "\n".join([
-        "vclock_control clock_control 0 0",
-        "aclock clock_control clk_d bench_clock",
-        f".model bench_clock d_osc(cntl_array=[-1 1] freq_array=[{1 / tick:.6g} {1 / tick:.6g}] duty_cycle=0.5",
-        "+ init_phase=180 rise_delay=10p fall_delay=10p)",
         f"alogic_in [{' '.join(inputs)}] [{' '.join(name + '_d' for name in inputs)}] logic_adc",
         f".model logic_adc adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=10p fall_delay=10p",
-        f"alogic [{' '.join(name + '_d' for name in reversed(pins.INPUTS))}]",
+        f"alogic [{' '.join(name + '_d' for name in reversed(inputs))}]",
         f"+ [{' '.join(name + '_d' for name in reversed(outputs))}] logic_rtl",
         '.model logic_rtl d_cosim simulation="./sequencer.so" delay=1e-9',
         f"alogic_out [{' '.join(name + '_d' for name in outputs)}] [{' '.join(name + '_a' for name in outputs)}] logic_dac",
@@ -169,15 +161,25 @@ def loop_deck(env, cycles, saved, sequencer="cosim", accel_g=None):
     stop = RESET_NS * 1e-9 + (cycles + 1) * period
     vdd = env["vdd"]
     if sequencer == "cosim":
-        logic_lines = cosim_lines(vdd, tick)
+        logic_lines = cosim_lines(vdd)
+        settings = [
+            "* settings of the long runs (doc/simulation_budget.rst); rshunt cleared a timestep-too-small stop",
+            ".option reltol=2e-3 rshunt=1e12",
+        ]
+        control = [
+            "* the bridges need no trtol of 1, which ngspice would otherwise impose on the whole circuit",
+            "set xtrtol=20",
+            f"tran 0.5n {stop:.6g} 0 10n uic",
+        ]
     else:
         logic_lines = "\n".join([
             f".include {ROOT / 'build' / 'sequencer_cells.sp'}",
             f"xlogic {' '.join(pins.INPUTS)}",
             f"+ {' '.join(pins.OUTPUTS)} vdd 0 sequencer_cells",
-            f"vclock clock_source 0 pulse(0 {vdd} {tick / 2:.6g} 0.2n 0.2n {tick / 2 - 0.2e-9:.6g} {tick:.6g})",
-            "rclock clock_source clk 500",
         ])
+        # the kit-cell logic stopped with timestep too small at a 10 ns largest step, or without rshunt
+        settings = [".option reltol=1e-3 rshunt=1e12"]
+        control = [f"tran 0.5n {stop:.6g} 0 2n uic"]
     accel = env["accel_g"] if accel_g is None else accel_g
     return "\n".join([
         "* dilate-loop closed loop",
@@ -189,6 +191,8 @@ def loop_deck(env, cycles, saved, sequencer="cosim", accel_g=None):
         f"vsupply vdd 0 pwl(0 0 {RAMP_NS}n {vdd})",
         f"vhigh vhv 0 pwl(0 0 {RAMP_NS}n {env['vhv']})",
         "ibench vdd ibias 10u",
+        f"vclock clock_source 0 pulse(0 {vdd} {tick / 2:.6g} 0.2n 0.2n {tick / 2 - 0.2e-9:.6g} {tick:.6g})",
+        "rclock clock_source clk 500",
         # reset releases a quarter tick after a clock edge, clear of both edges
         f"vreset reset_source 0 pwl(0 0 {RESET_NS + 7.8}n 0 {RESET_NS + 8}n {vdd})",
         "rreset reset_source rst_n 1k",
@@ -205,13 +209,11 @@ def loop_deck(env, cycles, saved, sequencer="cosim", accel_g=None):
         "cpadp stator_p 0 2p",
         "cpadn stator_n 0 2p",
         "cbit bit 0 20f",
-        "* step control for a long run; looser vntol, abstol or chgtol stopped runs with timestep too small",
-        ".option reltol=1e-3",
+        "* looser vntol, abstol or chgtol stopped runs with timestep too small",
+        *settings,
         ".save " + " ".join(saved),
         ".control",
-        "* the bridges need no trtol of 1, which ngspice would otherwise impose on the whole circuit",
-        "set xtrtol=7",
-        f"tran 0.5n {stop:.6g} 0 10n uic",
+        *control,
         "rusage totiter traniter tranpoints accept rejected",
         "set wr_singlescale",
         "wrdata loop.txt " + " ".join(saved),

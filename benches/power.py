@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop  # noqa: E402
 import measure  # noqa: E402
 
-CYCLES = 16
+CYCLES = 12
 FROM_CYCLE = 4
 
 

@@ -34,8 +34,9 @@ amplifier output is named after the summing node that it feeds back to (``fe_p``
    * - Integrator2 (E)
      - ``C_FB2`` on ``s2p`` is driven to VDD during int when the held bit is 1; ``o2p - o2n`` falls by E
      - opposes the held bit
-   * - Comparator
-     - bit = 1 when ``o2p > o2n``
+   * - Comparator and bit register
+     - ``decision`` = 1 when ``o2p > o2n``; the logic loads it into the held bit at the start of the
+       next period
      - 1
    * - Electrode
      - a held bit of 1 drives ``stator_n`` to vhv during fb, a held bit of 0 drives ``stator_p``

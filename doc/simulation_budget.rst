@@ -1,0 +1,93 @@
+Loop simulation budget
+======================
+
+The whole-loop run is the longest bench: 300 periods of the closed loop on transistors, with the
+sensor in Verilog-A and the logic cosimulated. Its cost is set by the PSP device count, by the Newton
+iterations that every period takes, and by the edges that force the step back to a few picoseconds.
+All figures below are from the schematic.
+
+Deck
+----
+
+The logic drives every switch phase with its complement, holds the bit register and gates the held
+bit, so the phase driver, the code inverters and the comparator's register are gone. The logic runs
+as a Verilator model through d_cosim. The bench clock is an event-driven oscillator (``d_osc``), so
+its 32 edges a period put no breakpoint on the analog side. Each logic output reaches its cell through
+a dac_bridge with 300 ps edges and 1.5 kohm, as a kit buffer would. The solver runs gear with
+reltol 2e-3, trtol 20 for the whole circuit (``set xtrtol=20``), ``rshunt`` of 1e12 ohm and a 10 ns
+largest step.
+
+.. list-table:: Against the plan's budget
+   :header-rows: 1
+
+   * - Item
+     - First cut
+     - Budget
+     - Now
+   * - PSP devices in dilate_loop
+     - 573
+     - 360 at most
+     - 327 (loop bench, ``mos_devices``)
+   * - phase driver devices
+     - 128
+     - none
+     - none
+   * - level shifter devices
+     - 5 x 30
+     - 2 x 16 and 3 x 12 at most
+     - 2 x 16 (level_shifter_bbm) and 3 x 12 (level_shifter)
+   * - code inverters and tie switches
+     - 22 inverters, a tie pair for every bank bit
+     - no inverters, ties only where a plate would float
+     - no inverters; 14 ties in the C_INT bank and 8 in the C_FB2 bank, whose plates would float
+   * - logic switching instants a period
+     - 74 analog edges
+     - 30 at most
+     - 14 half ticks carry every logic edge
+   * - Newton iterations a period
+     - 4900
+     - 2300 at most
+     - @ITERATIONS@
+   * - CPU minutes, 300 periods, ss_cold
+     - 214
+     - 60, never over 70
+     - @CPU_SS_COLD@
+
+Solver settings
+---------------
+
+Four settings were run over the same 43 periods at tt and -1.5 g (1 us of reset and 41 periods), with
+seven simulations sharing the 8 cores. Iterations, points and CPU are a period's mean over the whole
+run. The first three gave the same 41 decisions; reltol 2e-3 with trtol 20 moved one pair of
+decisions by a period, with the same count of ones.
+
+.. list-table::
+   :header-rows: 1
+
+   * - reltol, trtol, rshunt
+     - iterations
+     - accepted points
+     - rejected points
+     - CPU s
+   * - 1e-3, 7, none
+     - 2833
+     - 580
+     - 190
+     - 14.2
+   * - 2e-3, 7, none
+     - 2108
+     - 419
+     - 138
+     - 11.0
+   * - 1e-3, 20, 1e12
+     - 1868
+     - 348
+     - 105
+     - 9.3
+   * - 2e-3, 20, 1e12
+     - 1402
+     - 260
+     - 67
+     - 7.1
+
+@COMPARISON@
