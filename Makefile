@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-ACCEL_G ?= 1
+ACCEL_G ?= -1.5
 
 .PHONY: all deps build unit signoff test loop clean
 

@@ -117,7 +117,7 @@ every corner, in both supply orders, the pull-up gates stayed within 0.4 V of vh
 below 14 mV. The powerup bench now runs both orders with 10 us ramps at every corner, with the stators
 loaded as in the sensor. The pull-up gates stay within 0.29 V of vhv (ss_cold), each stator below
 12 mV and the iso gate below 0.1 V. The kit's smallest threshold of the 160 um pull-up is 0.62 V (ff_cold,
-|VDS| of 3 V), so the gate goal is 0.5 V. The unstacked fb_switch still
+|VDS| of 3 V), so the gate row holds it at 0.5 V. The unstacked fb_switch still
 holds up to 3.654 V across a gate oxide (VGD at ff_cold).
 
 First-cut sequencer, phase driver and comparator
@@ -133,25 +133,35 @@ non-overlaps were 1.63 and 1.85 ns at ff_cold and now exceed 2.5 ns with longer 
 Simulation time
 ---------------
 
-A period of the whole loop first took about 35 CPU seconds at tt, with reltol at 1e-4 and about 3400
-time points a period, most of them at the phase edges. With reltol 1e-3, vntol 10 uV, abstol 0.1 nA and
-chgtol 0.1 fC the loop bench takes about 1100 accepted points a period, and each Newton iteration costs
-about 2.5 ms for the roughly 580 PSP devices. The 30-cycle run at ss_cold (``LOOP_CYCLES=30 signoff sim
-signoff/dilate_loop.toml loop --corner ss_cold --samples 0``) took 11.1 CPU minutes including the 1 us
-reset, which extrapolates to about 105 CPU minutes for 300 cycles with the looser tolerances described below; at
-tt the extrapolation is about 55.
-Both are over the 25 minutes planned and over the 40 minutes at which devices must be cut. The bench's
-minutes stay at 40, so that the whole sign-off run stays inside CI's 120 minutes, and the loop rows are
-open until the device count is cut. The phase driver (128 devices), the five level shifters (150) and
-the static code switches of C_INT and C_FB2 (66) are the places to cut.
+In the first cut a period of the whole loop took about 41 CPU seconds at tt with xtrtol 7, so a 300-period
+run came to about 205 CPU minutes, and no such run finished inside the bench's 40 minutes. Long runs
+there also stopped with "timestep too small" at instants that moved from run to run; reltol 1e-3 with
+vntol, abstol and chgtol at their defaults ran through, and those tolerances stay.
 
-Long runs also stopped with "timestep too small" at instants that moved from run to run, on nodes such
-as ``int``, ``clr`` and ``cmp``. The power deck reproduced one at 7.52 us of simulated time. It stopped
-there with KLU or without, with the trapezoidal method, with a larger gmin and with itl4 at 100, and a
-shunt of 1 Gohm on every node only moved the failure to 11.4 us. With reltol at 1e-3 and vntol, abstol
-and chgtol back at their defaults the same deck ran through 8 us, so the benches now use those
-tolerances. They cost 1.7 times more CPU time in that deck (852 s against 510 s for 8 us), which puts a
-300-cycle loop run at an estimated 90 CPU minutes at tt and 175 at ss_cold. The power bench, with the
-sequencer as kit cells as well, then took 47.2 CPU minutes for its 40 cycles at tt in the sign-off run,
-so the estimate for the loop alone is more likely low than high. The whole sign-off run in a clean clone
-took 66 minutes on 8 cores, 40 of them in the loop runs that end at their limit.
+With the logic in place of the phase driver and the smaller shifters (327 devices), a period took
+17.9 CPU seconds at tt with an analog clock, a 2 ns largest step, reltol 1e-3 and xtrtol 7, over a
+12-period run. An event-driven clock (``d_osc``) cut the iterations by 23%, and a 10 ns largest step by
+a further 8%, over 7 periods. Over 300 periods, however, the Verilator shim printed "XSPICE time is
+behind vtime" about once a period with that clock, and two runs stopped with "timestep too small" right
+after such a message (at 40 us and at 119 us). With the analog clock the message did not appear, so the
+clock is analog again and its edges are paid for. The solver settings were then compared over 43
+periods (doc/simulation_budget.rst): reltol 2e-3 with xtrtol 20 and rshunt 1e12 took half the
+iterations of reltol 1e-3 with xtrtol 7.
+
+The power bench, with the logic as 123 kit cells (1148 MOS), stopped with "timestep too small" at
+1.1 to 3.5 us, naming the static code node ``cint5b``, with a 10 ns largest step or without rshunt.
+With a 2 ns largest step, reltol 1e-3 and rshunt it ran through, at about two CPU minutes a period, so it
+now averages 8 periods after 4 settling ones.
+
+The first sign-off run with this deck (commit 9818f30) finished four of its eight 300-period runs. The
+other four stopped with "timestep too small" at half tick 28, where the comparator decides and its
+output, which enters the logic through an adc_bridge, falls or rises in under 0.4 ns. Hysteresis in
+that bridge let the ff_cold run pass the point where it had stopped; it is not yet in the bench.
+
+The same run showed |VGS| of 3.45 V at ss_cold on the pull-up shifter's long leaker, whose gate sits on
+vgp while its source is at vhv, so the shifter's own design runs had missed one device. The unstacked
+pull-down of fb_switch reached 3.646 V of |VDS|.
+
+The project's goals on loop and power-up figures were never judged: signoff's goals read only the
+figures of [[spec]] rows, and it runs no bench that no row uses, so the power-up bench did not run at
+all. They are now [[spec]] rows of the project's own configuration.

@@ -26,9 +26,9 @@ plan and the specification, with no simulation.
        window opens.
      - serious
      - Every loop run starts with the mass at x = 0 and zero velocity.
-     - loop bench (whole_loop, main_tt), which starts every run with the mass at x = 0. Exists, but its
-       300-cycle runs do not finish within the bench's limit yet. A run of 105 periods at tt and +1 g showed
-       the mass turning back at 3.6 nm. The model's window check is not built yet.
+     - loop bench (whole_loop, main_tt), which starts every run with the mass at x = 0. Exists; with
+       the integrators started from reset, main_tt at -1.5 g misses (mass out to 16.7 nm). The model's
+       window check is not built yet.
    * - R3
      - Electronic feedback D with DC moves the mass off centre and the static density away from
        (1 + a/a_fb)/2.
@@ -70,7 +70,8 @@ plan and the specification, with no simulation.
      - serious
      - Shifters power up with pull-ups off, pull-downs on and iso off; the sequencer's reset clears the
        bit register and holds fb off until the first decision.
-     - powerup bench in both supply orders at every corner, held by goals; loop bench from reset.
+     - powerup bench in both supply orders at every corner, held by the project's rows; loop bench
+       from reset.
        The stopped-clock model run is not built yet.
    * - R10
      - 4 MHz settling needs about twice the front-end current; the smallest C_INT settles slowest.
@@ -81,9 +82,8 @@ plan and the specification, with no simulation.
      - HV gates see 3.6 V at vhv = 3.6 V.
      - serious
      - No HV gate swings the full vhv; HV gate rails from bias; rated channel lengths.
-     - loop bench (hv_vgs_max_v and hv_vds_max_v, held by goals). Exists, with the runs not finishing yet.
-       A design run of the feedback path alone gave |VGS| at most 3.08 V and |VDS| up to 3.81 V, so |VDS|
-       is still open.
+     - loop bench (hv_vgs_max_v and hv_vds_max_v, held by the project's rows loop_hv_vgs and
+       loop_hv_vds). Exists; both are missed at ss_cold (3.45 V and 3.646 V), see R15.
    * - R12
      - Integrator summing nodes at VDD/2 starve a PMOS input pair at ss_cold.
      - serious
@@ -105,9 +105,10 @@ plan and the specification, with no simulation.
        stack node is pushed below ground.
      - serious
      - Stacked fb_switch pairs on decoupled fixed rails; shifter stack nodes held.
-     - The new shifters keep their own devices within 3.255 V (design runs at four corners). The loop
-       bench prints hv_vgs_max_v, hv_vgd_max_v and hv_vds_max_v; goals on VGS and VDS exist, the VGD goal
-       and the stacked fb_switch are not built yet.
+     - The loop bench prints hv_vgs_max_v, hv_vgd_max_v and hv_vds_max_v, held by the project's rows
+       loop_hv_vgs and loop_hv_vds (no row on VGD yet). At ss_cold: |VGS| 3.45 V on the pull-up
+       shifter's leaker, |VGD| 3.65 V and |VDS| 3.646 V on the unstacked pull-down. The stacked fb_switch
+       is not built yet.
    * - R16
      - Integrator1's 1/f noise enters the loop unreduced.
      - serious
@@ -146,7 +147,7 @@ plan and the specification, with no simulation.
      - serious
      - Pull-up gates held off by a path that needs no vdd.
      - powerup bench, both supply orders at every corner: pull-up gates within 0.29 V of vhv, held by
-       goals at 0.5 V. Exists.
+       the project's rows at 0.5 V. Exists.
    * - R23
      - Half-tick gaps around the force pulse cut the feedback force.
      - serious
@@ -195,6 +196,5 @@ plan and the specification, with no simulation.
      - serious
      - Pull-up enable interlocked at the HV side with the shifted iso and pull-down gates
        (level_shifter_bbm).
-     - loop bench (sum_peak_v, held by a goal at the sg13_lv rating of 1.65 V). Exists, with the runs not
-       finishing yet. A design run of the feedback path alone gave at most 0.78 V on the summing nodes and no
-       overlap at any corner.
+     - loop bench (sum_peak_v, held by the project's row loop_summing_peak at the sg13_lv rating of
+       1.65 V): 0.66 V at ss_cold and 0.60 V at ss_hot in 300-period runs. Exists.

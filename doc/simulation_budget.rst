@@ -47,11 +47,12 @@ largest step.
    * - Newton iterations a period
      - 4900
      - 2300 at most
-     - @ITERATIONS@
+     - 2098 to 2171 (sign-off run of 9818f30, ``iterations_per_period``)
    * - CPU minutes, 300 periods, ss_cold
      - 214
      - 60, never over 70
-     - @CPU_SS_COLD@
+     - 45.1 with eight runs sharing the 8 cores (sign-off run of 9818f30, ``cpu_loop_min``); not yet
+       measured alone
 
 Solver settings
 ---------------
@@ -90,4 +91,23 @@ decisions by a period, with the same count of ones.
      - 67
      - 7.1
 
-@COMPARISON@
+Whole runs
+----------
+
+The sign-off run of commit 9818f30 in a clean clone ran the eight loop runs together on 8 cores, with
+the deck above. Four finished 300 periods: ss_cold and ss_hot at +1 g, tt at -1.5 g and mismatch sample
+2 at tt, each in 43.6 to 45.1 CPU minutes with 2098 to 2171 iterations and about 630 accepted points a
+period. The loop bench's minutes are 68, 1.5 times the ss_cold run; that run shared the machine, so
+the figure alone on the machine will be lower. The whole sign-off run took 56.5 minutes.
+
+The other four runs (tt and ff_cold at +1 g, mismatch samples 1 and 3) stopped with "timestep too
+small" at 75, 15, 75 and 54 us, each at half tick 28, where cmp rises and the comparator's output,
+which enters the logic through an adc_bridge, switches in under 0.4 ns. With the same deck and
+hysteresis in the bridge (0.3 and 0.7 of vdd), the ff_cold run passed its stopping point and ran to
+18 us. At ff_cold, reltol 1e-3 with trtol 20, and reltol 2e-3 with trtol 7, also ran through 18 us,
+at 2713 and 2969 iterations a period.
+
+The comparison of these settings with a 300-period reference run at reltol 1e-3 and trtol 7, which
+must agree in density within 0.005, has not been made: the reference runs of this deck with the
+event-driven clock stopped with "timestep too small" before the end.
+
