@@ -156,7 +156,8 @@ now averages 8 periods after 4 settling ones.
 The first sign-off run with this deck (commit 9818f30) finished four of its eight 300-period runs. The
 other four stopped with "timestep too small" at half tick 28, where the comparator decides and its
 output, which enters the logic through an adc_bridge, falls or rises in under 0.4 ns. Hysteresis in
-that bridge let the ff_cold run pass the point where it had stopped; it is not yet in the bench.
+that bridge let the ff_cold and tt runs pass the points where they had stopped; it is not yet in the
+bench.
 
 The same run showed |VGS| of 3.45 V at ss_cold on the pull-up shifter's long leaker, whose gate sits on
 vgp while its source is at vhv, so the shifter's own design runs had missed one device. The unstacked

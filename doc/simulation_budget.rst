@@ -103,8 +103,9 @@ the figure alone on the machine will be lower. The whole sign-off run took 56.5 
 The other four runs (tt and ff_cold at +1 g, mismatch samples 1 and 3) stopped with "timestep too
 small" at 75, 15, 75 and 54 us, each at half tick 28, where cmp rises and the comparator's output,
 which enters the logic through an adc_bridge, switches in under 0.4 ns. With the same deck and
-hysteresis in the bridge (0.3 and 0.7 of vdd), the ff_cold run passed its stopping point and ran to
-18 us. At ff_cold, reltol 1e-3 with trtol 20, and reltol 2e-3 with trtol 7, also ran through 18 us,
+hysteresis in the bridge (0.3 and 0.7 of vdd), the ff_cold run ran to 18 us and the tt run at +1 g
+to 78 us, each past the instant where it had stopped (design runs of the sign-off decks, edited by
+hand). At ff_cold, reltol 1e-3 with trtol 20, and reltol 2e-3 with trtol 7, also ran through 18 us,
 at 2713 and 2969 iterations a period.
 
 The comparison of these settings with a 300-period reference run at reltol 1e-3 and trtol 7, which
