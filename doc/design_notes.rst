@@ -71,22 +71,24 @@ ngspice lower-cases the string parameters of a d_cosim model, so a library path 
 found, and a misspelt path only warns ("mismatched XSPICE/co-simulator input counts") and runs with
 the logic missing. The loop bench copies the library into its run folder and names it ``./sequencer.so``.
 
-The registers first had a synchronous reset. Until the first clock edge every output was unknown,
-and the outputs made of a rising-edge and a falling-edge register stayed unknown for another half
-tick. The reset now asserts asynchronously and releases a quarter tick away from both clock edges in
-the benches.
+While that hang was hunted, the registers' synchronous reset was made asynchronous, so that no
+output is unknown from power-up; that did not cure the hang. Several steps of the hunt first seemed
+to work only because their model files had capitals in their names and were never loaded (below).
+The benches release the reset a quarter tick away from both clock edges.
 
 The comparator's bit register and the phase driver's starved delay stages are gone. Every
 non-overlap is a whole half tick, except the gaps around the force pulse, which the pull-up
 shifters' interlock makes. The pulsed electrode's pull-down closes at half tick 1, after the pulse has
 ended at half tick 0, so the pulse keeps its 16 half ticks and the stator floats at vhv for about
-12 ns before it is discharged. That raised a_fb at tt from 3.646 to 3.887 g in the feedback-path run;
+12 ns before it is discharged. That raised a_fb at tt from 3.646 to 3.887 g in the feedback-path run of the loop bench
+(``signoff sim``, schematic);
 the reference density follows a_fb, so the loop's figures are unaffected.
 
 Level shifters
 --------------
 
-The five shifters of the first cut had 30 devices each. The iso and pull-down shifters are now 12-device
+The five shifters of the first cut had 30 devices each. The figures in this section come from the shifter
+designer's design runs of the schematic feedback-path deck. The iso and pull-down shifters are now 12-device
 cells (level_shifter) and the two pull-up shifters 16-device cells with the interlock
 (level_shifter_bbm), because the logic gives each request with its complement. In the 12-device cell a
 6 um input at 1.08 V first fought a 1/0.5 um latch pull-up for 33 ns at ss_cold; weaker latch pMOS
@@ -111,8 +113,9 @@ the corners and crossed 2 ns apart, because inverter on-resistance set them. A s
 with wide switches now sets 3.2 to 4.3 ns with crossings within 0.31 ns.
 
 The first cut's shifters put 3.81 V of |VDS| on the up-shifter's input nMOS at the 3.6 V corners, and a
-pull-up gate started low for a moment while vhv ramped before vdd. The new shifters keep every one of
-their own devices within 3.255 V of |VGS|, |VGD| and |VDS| (ff_cold), and in power-up design runs at
+pull-up gate started low for a moment while vhv ramped before vdd. In the shifter designer's design runs of
+the schematic feedback-path deck the new shifters kept their devices within 3.255 V of |VGS|, |VGD|
+and |VDS| (ff_cold), which the loop run later contradicted (below), and in power-up design runs at
 every corner, in both supply orders, the pull-up gates stayed within 0.4 V of vhv and each stator
 below 14 mV. The powerup bench now runs both orders with 10 us ramps at every corner, with the stators
 loaded as in the sensor. The pull-up gates stay within 0.29 V of vhv (ss_cold), each stator below
@@ -140,7 +143,8 @@ vntol, abstol and chgtol at their defaults ran through, and those tolerances sta
 
 With the logic in place of the phase driver and the smaller shifters (327 devices), a period took
 17.9 CPU seconds at tt with an analog clock, a 2 ns largest step, reltol 1e-3 and xtrtol 7, over a
-12-period run. An event-driven clock (``d_osc``) cut the iterations by 23%, and a 10 ns largest step by
+12-period design run of the schematic loop deck. The clock and step figures below come from design
+runs of 7 periods of the same deck, edited by hand. An event-driven clock (``d_osc``) cut the iterations by 23%, and a 10 ns largest step by
 a further 8%, over 7 periods. Over 300 periods, however, the Verilator shim printed "XSPICE time is
 behind vtime" about once a period with that clock, and two runs stopped with "timestep too small" right
 after such a message (at 40 us and at 119 us). With the analog clock the message did not appear, so the
@@ -166,3 +170,7 @@ pull-down of fb_switch reached 3.646 V of |VDS|.
 The project's goals on loop and power-up figures were never judged: signoff's goals read only the
 figures of [[spec]] rows, and it runs no bench that no row uses, so the power-up bench did not run at
 all. They are now [[spec]] rows of the project's own configuration.
+
+The power-up bench first measured with ``meas``, which printed its window times and each side's drop as
+figures too; vector masks and ``vecmax`` now give exactly the six figures. Its first fault check, a
+pull-up request with the pull-down still on, changed nothing because the interlock blocked it.

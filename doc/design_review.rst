@@ -164,8 +164,9 @@ plan and the specification, with no simulation.
      - The bench clock sets a floor of accepted points.
      - serious
      - Count iterations and CPU, not points; save on devices, instants and settings.
-     - The loop deck's clock is an event-driven oscillator, which puts no breakpoint on the analog
-       side; the bench prints its iterations and points a period. Exists.
+     - The loop bench prints its iterations and points a period: 2098 to 2171 iterations and about
+       630 accepted points in the sign-off run of 9818f30 (schematic). An event-driven clock saved
+       23% of the iterations but stopped runs, so the clock stays analog. Exists.
    * - R26
      - The stators' recharge would kick vcm_fe.
      - serious

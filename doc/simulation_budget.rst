@@ -11,8 +11,8 @@ Deck
 
 The logic drives every switch phase with its complement, holds the bit register and gates the held
 bit, so the phase driver, the code inverters and the comparator's register are gone. The logic runs
-as a Verilator model through d_cosim. The bench clock is an event-driven oscillator (``d_osc``), so
-its 32 edges a period put no breakpoint on the analog side. Each logic output reaches its cell through
+as a Verilator model through d_cosim. The bench clock is an analog pulse through 500 ohm into an
+adc_bridge; an event-driven clock was tried and dropped (doc/design_notes.rst, Simulation time). Each logic output reaches its cell through
 a dac_bridge with 300 ps edges and 1.5 kohm, as a kit buffer would. The solver runs gear with
 reltol 2e-3, trtol 20 for the whole circuit (``set xtrtol=20``), ``rshunt`` of 1e12 ohm and a 10 ns
 largest step.
@@ -58,7 +58,10 @@ Solver settings
 ---------------
 
 Four settings were run over the same 43 periods at tt and -1.5 g (1 us of reset and 41 periods), with
-seven simulations sharing the 8 cores. Iterations, points and CPU are a period's mean over the whole
+seven simulations sharing the 8 cores. These were design runs on the schematic: the loop deck that
+``signoff sim build/loop.toml loop --corner tt`` wrote, with the event-driven clock of that time,
+edited by hand for each setting. The deck now in the bench has an analog clock, which costs more
+iterations a period than these rows show. Iterations, points and CPU are a period's mean over the whole
 run. The first three gave the same 41 decisions; reltol 2e-3 with trtol 20 moved one pair of
 decisions by a period, with the same count of ones.
 
@@ -109,6 +112,6 @@ hand). At ff_cold, reltol 1e-3 with trtol 20, and reltol 2e-3 with trtol 7, also
 at 2713 and 2969 iterations a period.
 
 The comparison of these settings with a 300-period reference run at reltol 1e-3 and trtol 7, which
-must agree in density within 0.005, has not been made: the reference runs of this deck with the
-event-driven clock stopped with "timestep too small" before the end.
+must agree in density within 0.005, has not been made: the reference runs with the event-driven
+clock stopped with "timestep too small" before the end, and none was run with the analog clock.
 
