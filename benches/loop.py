@@ -154,7 +154,7 @@ def cosim_lines(vdd):
 def loop_deck(env, cycles, saved, sequencer="cosim", accel_g=None):
     """The closed-loop deck: dilate_loop, the sensor and the logic.
 
-    The logic runs in Icarus by d_cosim, or as kit standard cells.
+    The logic runs as a Verilator model by d_cosim, or as kit standard cells.
     """
     period = 1e-6 / env["fs_mhz"]
     tick = period / TICKS
