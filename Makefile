@@ -16,12 +16,17 @@ build/mems_sensor.osdi: benches/mems_sensor.va
 	@mkdir -p build
 	openvaf $< -o $@
 
-# the loop's cosimulation model, by Verilator through ngspice's own script, which wants a .v name
-build/sequencer.so: rtl/sequencer.sv
-	@mkdir -p build/verilator
-	cp $< build/verilator/sequencer.v
-	cd build/verilator && ngspice vlnggen sequencer.v > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
-	cp build/verilator/sequencer.so $@
+# the loop's cosimulation model, by Verilator through ngspice's own script, which wants .v names;
+# the wrapper splits the output vector into ports that the shim can read
+build/sequencer.so: rtl/sequencer.sv rtl/pins.py benches/cosim_wrapper.py
+	@rm -rf build/verilator && mkdir -p build/verilator
+	cp rtl/sequencer.sv build/verilator/sequencer.v
+	$(PYTHON) benches/cosim_wrapper.py build/verilator/sequencer_cosim.v
+	cd build/verilator && ngspice vlnggen -- --top-module sequencer_cosim sequencer_cosim.v sequencer.v \
+	  > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
+	cp build/verilator/sequencer_cosim_obj_dir/inputs.h build/sequencer_inputs.h
+	cp build/verilator/sequencer_cosim_obj_dir/outputs.h build/sequencer_outputs.h
+	cp build/verilator/sequencer_cosim.so $@
 
 build/sequencer_gates.v: rtl/sequencer.sv rtl/synth.ys
 	@mkdir -p build

@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cosim_wrapper  # noqa: E402
 import measure  # noqa: E402
 import netlist  # noqa: E402
 
@@ -25,6 +26,11 @@ RESET_NS = 1000.0
 RAMP_NS = 200.0
 CINT_CODE = 44   # 2.3 pF + 44 x 38.6 fF = 4.0 pF, the nominal sensor's code
 CFB_CODE = 3     # (3 + 1) x 5 fF
+C_INT1 = 6.7e-12
+C_FR = 50e-15
+C_E_UNIT = 5e-15
+KICK_HALVES = (1, 13)   # static start charge, in half ticks of the first period
+DRIFT_PERIODS = 5
 FBPATH_BITS = [1, 1, 0, 0, 1, 0]
 
 
@@ -138,12 +144,21 @@ def cosim_lines(vdd):
     """The logic by d_cosim, Verilator's model copied into the run folder, each output through a kit buffer's resistance."""
     inputs = pins.INPUTS
     outputs = pins.OUTPUTS
-    # d_cosim lists a vector from its top bit
+    driven = [name for name in inputs if name != "decision"]
+    in_order = cosim_wrapper.digital_order(
+        cosim_wrapper.read_ports((ROOT / "build" / "sequencer_inputs.h").read_text()), inputs, "in")
+    out_order = cosim_wrapper.digital_order(
+        cosim_wrapper.read_ports((ROOT / "build" / "sequencer_outputs.h").read_text()), outputs, "out")
     return "\n".join([
-        f"alogic_in [{' '.join(inputs)}] [{' '.join(name + '_d' for name in inputs)}] logic_adc",
+        f"alogic_in [{' '.join(driven)}] [{' '.join(name + '_d' for name in driven)}] logic_adc",
         f".model logic_adc adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=10p fall_delay=10p",
-        f"alogic [{' '.join(name + '_d' for name in reversed(inputs))}]",
-        f"+ [{' '.join(name + '_d' for name in reversed(outputs))}] logic_rtl",
+        "* the shim ignores an unknown input, so the band between the levels holds the last decision;",
+        "* a single threshold on the latch's sub-ns edge stopped runs with timestep too small",
+        "alogic_decision [decision] [decision_d] decision_adc",
+        f".model decision_adc adc_bridge in_low={0.3 * vdd:.4g} in_high={0.7 * vdd:.4g} rise_delay=10p fall_delay=10p",
+        "* d_cosim lists its pins port by port as the shim found them, each port from its top bit",
+        f"alogic [{' '.join(name + '_d' for name in in_order)}]",
+        f"+ [{' '.join(name + '_d' for name in out_order)}] logic_rtl",
         '.model logic_rtl d_cosim simulation="./sequencer.so" delay=1e-9',
         f"alogic_out [{' '.join(name + '_d' for name in outputs)}] [{' '.join(name + '_a' for name in outputs)}] logic_dac",
         f".model logic_dac dac_bridge out_low=0 out_high={vdd:.4g} out_undef=0 t_rise=300p t_fall=300p input_load=1e-15",
@@ -151,10 +166,40 @@ def cosim_lines(vdd):
     ])
 
 
-def loop_deck(env, cycles, saved, sequencer="cosim", accel_g=None):
+def static_start(env, a_fb):
+    """Integrator1's differential output at the static state of this input, corner and C_FB code."""
+    ratio = (CFB_CODE + 1) * C_E_UNIT / C_FR
+    return measure.static_integrator1(env["accel_g"], a_fb, env["vdd"], ratio)
+
+
+def kick_line(env, start_v1):
+    """A charge pulse into integrator1's summing nodes in the first period after the clear.
+
+    It leaves C_INT1 at the static value of its output; the source carries no current before or after.
+    """
+    period = 1e-6 / env["fs_mhz"]
+    half = period / TICKS / 2
+    first = period_start(env) + KICK_HALVES[0] * half
+    last = period_start(env) + KICK_HALVES[1] * half
+    edge = 10e-9
+    current = C_INT1 * start_v1 / 2 / (last - first - edge)
+    return (f"ikick xdut.s1p xdut.s1n pwl(0 0 {first:.6g} 0 {first + edge:.6g} {current:.6g} "
+            f"{last - edge:.6g} {current:.6g} {last:.6g} 0)")
+
+
+def period_start(env):
+    """The first rising clock edge after reset releases, where the first period starts."""
+    tick = 1e-6 / env["fs_mhz"] / TICKS
+    release = (RESET_NS + 7.8) * 1e-9
+    edges = int((release - tick / 2) / tick) + 1
+    return tick / 2 + edges * tick
+
+
+def loop_deck(env, cycles, saved, sequencer="cosim", accel_g=None, start_v1=None):
     """The closed-loop deck: dilate_loop, the sensor and the logic.
 
-    The logic runs as a Verilator model by d_cosim, or as kit standard cells.
+    The logic runs as a Verilator model by d_cosim, or as kit standard cells. With start_v1 the
+    first period charges integrator1 to that differential output.
     """
     period = 1e-6 / env["fs_mhz"]
     tick = period / TICKS
@@ -201,6 +246,7 @@ def loop_deck(env, cycles, saved, sequencer="cosim", accel_g=None):
         f"venable enable_source 0 pwl(0 0 {RAMP_NS}n {vdd})",
         "renable enable_source fb_en 1k",
         "xdut " + " ".join(dut_nets()) + " dilate_loop",
+        *([kick_line(env, start_v1)] if start_v1 is not None else []),
         "* sensor with its pads and bond wires",
         ".model mems_sensor mems_sensor",
         f"nsensor rotor stator_p stator_n fnoise xnm mems_sensor accel_g={accel} x0=0 v0=0",
@@ -230,7 +276,8 @@ def whole_loop(env, folder, a_fb):
     watched = ["bit", "rst", "xdut.o1p", "xdut.o1n", "xdut.o2p", "xdut.o2n", "xnm", "xdut.sum_p", "xdut.sum_n"]
     saved = watched + [node for node in nodes if node not in watched]
     vdd = env["vdd"]
-    deck = loop_deck(env, CYCLES, [f"v({node})" for node in saved])
+    start_v1 = static_start(env, a_fb)
+    deck = loop_deck(env, CYCLES, [f"v({node})" for node in saved], start_v1=start_v1)
     shutil.copy(ROOT / "build" / "sequencer.so", folder / "sequencer.so")
     cpu = run_spice(deck, folder, "loop")
     print(f"# closed loop: {CYCLES} cycles in {cpu / 60:.3g} CPU minutes", flush=True)
@@ -251,6 +298,12 @@ def whole_loop(env, folder, a_fb):
     window_start = edges[CYCLES - WINDOW]
     excursion = max(abs(value) for time, value in zip(times, table["xnm"]) if time >= window_start)
     (vgs, vgs_device), (vgd, vgd_device), (vds, vds_device) = measure.device_stress(table, devices, start=0.0, times=times)
+    # integrators before int_s, the first period holds the kick
+    before = [edge + 14 * tick / 2 for edge in edges]
+    integrator1 = [measure.interpolate(times, table["xdut.o1p"], at) - measure.interpolate(times, table["xdut.o1n"], at)
+                   for at in before]
+    integrator2 = [measure.interpolate(times, table["xdut.o2p"], at) - measure.interpolate(times, table["xdut.o2n"], at)
+                   for at in before]
     summing = max(max(table["xdut.sum_p"]), max(table["xdut.sum_n"]))
     summing_low = min(min(table["xdut.sum_p"]), min(table["xdut.sum_n"]))
     plot(folder, times, table, edges, bits, period)
@@ -263,6 +316,11 @@ def whole_loop(env, folder, a_fb):
         "hv_vgs_max_v": vgs,
         "hv_vgd_max_v": vgd,
         "hv_vds_max_v": vds,
+        "int1_static_v": start_v1,
+        "int1_drift_v": measure.drift(integrator1[1:], DRIFT_PERIODS),
+        "int2_drift_v": measure.drift(integrator2[1:], DRIFT_PERIODS),
+        "int1_window_mean_v": sum(integrator1[-WINDOW:]) / WINDOW,
+        "int2_window_mean_v": sum(integrator2[-WINDOW:]) / WINDOW,
         "sum_peak_v": summing,
         "sum_low_v": summing_low,
         "mos_devices": mos_count(),

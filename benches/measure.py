@@ -88,6 +88,25 @@ def reference_density(accel_g, a_fb_g):
     return density
 
 
+def static_integrator1(accel_g, a_fb_g, vdd, feedback_ratio):
+    """Integrator1's mean differential output that balances integrator2 at a static input.
+
+    Each period B takes -C_FR x (o1p - o1n) and E takes +-C_E x vdd, so the mean
+    o1p - o1n is (C_E / C_FR) x vdd x (2d - 1), and 2d - 1 = a / a_fb.
+    """
+    if not feedback_ratio > 0 or not vdd > 0:
+        raise MeasureError(f"feedback ratio {feedback_ratio} and vdd {vdd} must be positive")
+    density = reference_density(accel_g, a_fb_g)
+    return feedback_ratio * vdd * (2.0 * density - 1.0)
+
+
+def drift(samples, span):
+    """Mean of the second `span` samples minus the mean of the first `span`."""
+    if span < 1 or len(samples) < 2 * span:
+        raise MeasureError(f"{len(samples)} samples, drift over {span} needs {2 * span}")
+    return (sum(samples[span:2 * span]) - sum(samples[:span])) / span
+
+
 def ones_density(bits):
     if not bits:
         raise MeasureError("no bits")

@@ -17,8 +17,13 @@ def main():
     folder = env["dir"]
     period = 1e-6 / env["fs_mhz"]
     saved = ["v(rst)", "i(vsupply)", "i(vhigh)"]
-    deck = loop.loop_deck(env, CYCLES, saved, sequencer="cells").replace("wrdata loop.txt", "wrdata power.txt")
-    cpu = loop.run_spice(deck, folder, "power")
+
+    # the static start needs this corner's feedback force
+    a_fb, cpu_fbpath = loop.feedback_path(env, folder)
+    start_v1 = loop.static_start(env, a_fb)
+    deck = loop.loop_deck(env, CYCLES, saved, sequencer="cells", start_v1=start_v1)
+    deck = deck.replace("wrdata loop.txt", "wrdata power.txt")
+    cpu = loop.run_spice(deck, folder, "power") - cpu_fbpath
     table = measure.read_singlescale(folder / "power.txt", ["rst", "core", "feedback"])
     edges = measure.rising_edges(table["x"], table["rst"], env["vdd"] / 2)
     if len(edges) < CYCLES:
@@ -29,7 +34,8 @@ def main():
     print(f"core_mw = {core * 1e3:.4g}")
     print(f"feedback_mw = {feedback * 1e3:.4g}")
     print(f"total_mw = {(core + feedback) * 1e3:.4g}")
-    print(f"# {CYCLES} cycles in {cpu / 60:.3g} CPU minutes, mean over cycles {FROM_CYCLE} to {CYCLES - 1}")
+    print(f"# {CYCLES} cycles in {cpu / 60:.3g} CPU minutes, mean over cycles {FROM_CYCLE} to {CYCLES - 1}, "
+          f"integrator1 started at {start_v1:.4g} V for a_fb {a_fb:.4g} g")
 
 
 if __name__ == "__main__":

@@ -76,6 +76,16 @@ output is unknown from power-up; that did not cure the hang. Several steps of th
 to work only because their model files had capitals in their names and were never loaded (below).
 The benches release the reset a quarter tick away from both clock edges.
 
+ngspice's Verilator shim reads each output port through a 32-bit mask (``1 << i``), so bits 32 to 48
+of the 49-bit output vector repeated bits 0 to 16. Every loop run from the change to Verilator until
+this was found ran with the trim codes' upper bits and all their complements following switch phases:
+cint6 followed rst, and the C_FB2 code switches followed int_s, int_sb, int_r and int_rb, so E was
+50 fF during int instead of 20 fF. A 10-period design run with every output saved showed it. The loop's
+figures of that time (the sign-off run of 9818f30) are void. A wrapper, generated from rtl/pins.py at
+build time, now splits the vector into ports of 32 bits at most, and the loop bench reads the port
+order that the shim found from its header. tests/test_cosim.py runs the cosimulated logic alone and
+checks every output, the codes and their complements included.
+
 The comparator's bit register and the phase driver's starved delay stages are gone. Every
 non-overlap is a whole half tick, except the gaps around the force pulse, which the pull-up
 shifters' interlock makes. The pulsed electrode's pull-down closes at half tick 1, after the pulse has
@@ -160,8 +170,12 @@ now averages 8 periods after 4 settling ones.
 The first sign-off run with this deck (commit 9818f30) finished four of its eight 300-period runs. The
 other four stopped with "timestep too small" at half tick 28, where the comparator decides and its
 output, which enters the logic through an adc_bridge, falls or rises in under 0.4 ns. Hysteresis in
-that bridge let the ff_cold and tt runs pass the points where they had stopped; it is not yet in the
-bench.
+that bridge let the ff_cold and tt runs pass the points where they had stopped; that bridge now has
+0.3 and 0.7 of vdd as its levels, and the shim keeps the last decision between them. With the trim codes
+mended (above), the tt run at +1 g stopped again at half tick 28 of period 46 (23.95 us), with and
+without the hysteresis, in design runs of the loop deck that the sign-off command wrote. The
+comparator's internal nodes carried 1 fF of wire load each; with 5 fF, closer to the wiring of a
+10 um input pair and its latch, the same deck ran past that point, so the comparator now has 5 fF there.
 
 The same run showed |VGS| of 3.45 V at ss_cold on the pull-up shifter's long leaker, whose gate sits on
 vgp while its source is at vhv, so the shifter's own design runs had missed one device. The unstacked

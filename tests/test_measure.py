@@ -283,3 +283,30 @@ def test_solver_counts_takes_the_transient_line_not_the_total():
 def test_solver_counts_rejects_missing_or_garbled_lines(text):
     with pytest.raises(MeasureError):
         measure.solver_counts(text)
+
+
+def test_static_integrator1_known_answer_and_sign():
+    # -1.5 g against 3.6 g of feedback, C_E / C_FR = 0.4, 1.2 V: 0.4 x 1.2 x (-1.5 / 3.6) = -0.2 V
+    assert measure.static_integrator1(-1.5, 3.6, 1.2, 0.4) == pytest.approx(-0.2)
+    assert measure.static_integrator1(1.5, 3.6, 1.2, 0.4) == pytest.approx(0.2)
+    assert measure.static_integrator1(1.5, 3.6, 1.2, 0.8) == pytest.approx(0.4)
+    assert measure.static_integrator1(0.0, 3.6, 1.2, 0.4) == 0.0
+
+
+@pytest.mark.parametrize("accel, a_fb, vdd, ratio", [(4.0, 3.6, 1.2, 0.4), (1.0, 0.0, 1.2, 0.4),
+                                                      (1.0, 3.6, 1.2, 0.0), (1.0, 3.6, -1.2, 0.4)])
+def test_static_integrator1_rejects_bad_input(accel, a_fb, vdd, ratio):
+    with pytest.raises(measure.MeasureError):
+        measure.static_integrator1(accel, a_fb, vdd, ratio)
+
+
+def test_drift_known_answer_in_both_directions():
+    assert measure.drift([0, 0, 1, 1], 2) == pytest.approx(1.0)
+    assert measure.drift([1, 1, 0, 0], 2) == pytest.approx(-1.0)
+    assert measure.drift([0.1, 0.3, 0.2, 0.4, 9, 9], 2) == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("samples, span", [([1, 2, 3], 2), ([], 1), ([1, 2], 0)])
+def test_drift_rejects_short_records(samples, span):
+    with pytest.raises(measure.MeasureError):
+        measure.drift(samples, span)
