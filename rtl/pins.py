@@ -1,4 +1,4 @@
-"""Bit order of the logic's two vectors, shared by the benches and the gate-to-SPICE converter."""
+"""Bit order of the logic's vectors, shared by the benches and the gate-to-SPICE converter."""
 
 CINT_BITS = 7
 CFB_BITS = 4
@@ -18,10 +18,20 @@ OUTPUTS = (
     + [f"cint{index}b" for index in range(CINT_BITS)]
     + [f"cfb{index}_q" for index in range(CFB_BITS)]
     + [f"cfb{index}b" for index in range(CFB_BITS)]
+    + ["pre"]
 )
+
+
+# ngspice's Verilator shim tests port bits with a 32-bit mask, so bit 32 of a port reads as bit 0;
+# the outputs above the first 32 leave by a second port
+WORD = 32
+
+
+def output_bit(index):
+    return f"out_vec[{index}]" if index < WORD else f"out_top[{index - WORD}]"
 
 
 def ports():
     """(vector bit, pin name) pairs, inputs first, each vector from bit 0."""
     return ([(f"in_vec[{index}]", name) for index, name in enumerate(INPUTS)]
-            + [(f"out_vec[{index}]", name) for index, name in enumerate(OUTPUTS)])
+            + [(output_bit(index), name) for index, name in enumerate(OUTPUTS)])

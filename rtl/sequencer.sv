@@ -2,7 +2,8 @@
 
 module sequencer (
     input  logic [14:0] in_vec,
-    output logic [48:0] out_vec
+    output logic [31:0] out_vec,
+    output logic [17:0] out_top
 );
 
   localparam int TICKS = 16;
@@ -39,7 +40,7 @@ module sequencer (
 
   // registers on the rising edge set the even half ticks
   logic clr, decided, held_bit;
-  logic rst_e, cm2_e, cds_r_e, cds_s_e, int_r_e, cmp_e, iso_e, up_p_e, up_n_e, dn_e;
+  logic rst_e, cm2_e, cds_r_e, cds_s_e, int_r_e, cmp_e, iso_e, up_p_e, up_n_e, dn_e, dump_e;
 
   // a pulse is requested only for a decided bit with the loop closed
   logic fire_p, fire_n;
@@ -64,6 +65,7 @@ module sequencer (
       up_p_e   <= 1'b0;
       up_n_e   <= 1'b0;
       dn_e     <= 1'b1;
+      dump_e   <= 1'b1;
     end else begin
       tick <= next_tick;
       clr  <= 1'b0;
@@ -84,13 +86,15 @@ module sequencer (
       up_p_e  <= window(even_half, 6'd16, HALVES) && fire_p;
       up_n_e  <= window(even_half, 6'd16, HALVES) && fire_n;
       dn_e    <= window(even_half, 6'd16, 6'd2);
+      dump_e  <= window(even_half, 6'd0, 6'd2);
     end
   end
 
   // registers on the falling edge set the odd half ticks
-  logic cm1_o, cds_r_o, cds_s_o, sns_o, int_s_o, dn_p_o, dn_n_o;
+  logic cm1_o, cds_r_o, cds_s_o, sns_o, int_s_o, dn_p_o, dn_n_o, dump_o, pre_o, pulse_o;
 
-  // the pulsed electrode's pull-down closes a half tick after its pull-up opens
+  // the pull-up opens a half tick before the period ends and the stator floats at vhv until both
+  // pull-downs close at the period's start; both open a half tick later for the stators' precharge
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       cm1_o   <= 1'b0;
@@ -100,19 +104,25 @@ module sequencer (
       int_s_o <= 1'b0;
       dn_p_o  <= 1'b1;
       dn_n_o  <= 1'b1;
+      dump_o  <= 1'b1;
+      pre_o   <= 1'b0;
+      pulse_o <= 1'b0;
     end else begin
       cm1_o   <= window(odd_half, 6'd1, 6'd3);
       cds_r_o <= window(odd_half, 6'd15, 6'd7);
       cds_s_o <= window(odd_half, 6'd7, 6'd15);
       sns_o   <= window(odd_half, 6'd7, 6'd15);
       int_s_o <= window(odd_half, 6'd15, 6'd27);
-      dn_p_o  <= window(odd_half, 6'd1, 6'd3) || (window(odd_half, 6'd17, HALVES) && !fire_p);
-      dn_n_o  <= window(odd_half, 6'd1, 6'd3) || (window(odd_half, 6'd17, HALVES) && !fire_n);
+      dn_p_o  <= window(odd_half, 6'd17, HALVES) && !fire_p;
+      dn_n_o  <= window(odd_half, 6'd17, HALVES) && !fire_n;
+      dump_o  <= window(odd_half, 6'd31, 6'd1);
+      pre_o   <= window(odd_half, 6'd1, 6'd3);
+      pulse_o <= window(odd_half, 6'd1, 6'd31);
     end
   end
 
   // phases, each edge from one register only
-  logic rst, cm1, cm2, cds_r, cds_s, sns, int_s, int_r, cmp, iso, up_p, up_n, dn_p, dn_n;
+  logic rst, cm1, cm2, cds_r, cds_s, sns, int_s, int_r, cmp, iso, up_p, up_n, dn_p, dn_n, pre;
 
   assign rst   = rst_e;
   assign cm1   = cm1_o;
@@ -124,12 +134,15 @@ module sequencer (
   assign int_r = int_r_e;
   assign cmp   = cmp_e;
   assign iso   = iso_e;
-  assign up_p  = up_p_e;
-  assign up_n  = up_n_e;
-  assign dn_p  = dn_e & dn_p_o;
-  assign dn_n  = dn_e & dn_n_o;
+  assign up_p  = up_p_e & pulse_o;
+  assign up_n  = up_n_e & pulse_o;
+  assign dn_p  = (dn_e & dn_p_o) | (dump_e & dump_o);
+  assign dn_n  = (dn_e & dn_n_o) | (dump_e & dump_o);
+  assign pre   = dump_e & pre_o;
 
-  assign out_vec = {
+  // ngspice's Verilator shim reads no more than 32 bits of a port
+  assign {out_top, out_vec} = {
+    pre,
     ~cfb, cfb, ~cint, cint,
     held_bit, ~held_bit, held_bit,
     ~dn_n, dn_n, ~dn_p, dn_p, ~up_n, up_n, ~up_p, up_p,

@@ -11,17 +11,20 @@ CONVERTER = os.path.join(os.path.dirname(__file__), "..", "rtl", "gates2spice.py
 def small_netlist(tmp_path, cell="sg13g2_inv_1"):
     """A gate netlist of the logic's ports: one inverter of rst_n and a flop on every output bit."""
     inputs, outputs = len(pins.INPUTS), len(pins.OUTPUTS)
+    top = outputs - pins.WORD
     lines = [
-        "module sequencer(in_vec, out_vec);",
+        "module sequencer(in_vec, out_vec, out_top);",
         f"  input [{inputs - 1}:0] in_vec;",
         f"  wire [{inputs - 1}:0] in_vec;",
-        f"  output [{outputs - 1}:0] out_vec;",
-        f"  wire [{outputs - 1}:0] out_vec;",
+        f"  output [{pins.WORD - 1}:0] out_vec;",
+        f"  wire [{pins.WORD - 1}:0] out_vec;",
+        f"  output [{top - 1}:0] out_top;",
+        f"  wire [{top - 1}:0] out_top;",
         "  wire _00_;",
         f"  {cell} _1_ (.A(in_vec[1]), .Y(_00_));",
     ]
     for index in range(outputs):
-        lines.append(f"  sg13g2_dfrbpq_1 _q{index}_ (.CLK(in_vec[0]), .D(_00_), .Q(out_vec[{index}]), .RESET_B(in_vec[1]));")
+        lines.append(f"  sg13g2_dfrbpq_1 _q{index}_ (.CLK(in_vec[0]), .D(_00_), .Q({pins.output_bit(index)}), .RESET_B(in_vec[1]));")
     lines.append("endmodule")
     path = tmp_path / "gates.v"
     path.write_text("\n".join(lines) + "\n")
@@ -43,6 +46,8 @@ def test_known_netlist_maps_bits_to_pins_in_order(tmp_path):
     # out_vec[0] is clr and out_vec[1] is rst; a swapped order would show here
     assert "x_q0_ clr clk n_00_ rst_n vdd vss sg13g2_dfrbpq_1" in text
     assert "x_q1_ rst clk n_00_ rst_n vdd vss sg13g2_dfrbpq_1" in text
+    # the first bit of the second output port is the 33rd output
+    assert f"x_q{pins.WORD}_ {pins.OUTPUTS[pins.WORD]} clk n_00_ rst_n vdd vss sg13g2_dfrbpq_1" in text
     assert ".subckt sg13g2_inv_1 " in text and ".subckt sg13g2_dfrbpq_1 " in text
 
 

@@ -26,6 +26,7 @@ FIXED = {
     "int_r": [*range(28, 32), *range(0, 14)],
     "cmp": range(28, 32),
     "iso": range(2, 16),
+    "pre": range(1, 2),
 }
 COMPLEMENTS = [("cm1", "cm1b"), ("cm2", "cm2b"), ("int_s", "int_sb"), ("int_r", "int_rb"), ("iso", "isob"),
                ("up_p", "up_pb"), ("up_n", "up_nb"), ("dn_p", "dn_pb"), ("dn_n", "dn_nb"), ("bitd", "bitdb")]
@@ -56,8 +57,9 @@ def high_halves(wave, period):
 def test_vector_widths_match_the_pin_lists():
     text = (ROOT / "rtl" / "sequencer.sv").read_text()
     inputs = int(re.search(r"input\s+logic\s+\[(\d+):0\]\s+in_vec", text).group(1)) + 1
-    outputs = int(re.search(r"output\s+logic\s+\[(\d+):0\]\s+out_vec", text).group(1)) + 1
-    assert (inputs, outputs) == (len(pins.INPUTS), len(pins.OUTPUTS))
+    widths = {name: int(msb) + 1 for msb, name in re.findall(r"output\s+logic\s+\[(\d+):0\]\s+(\w+)", text)}
+    assert inputs == len(pins.INPUTS)
+    assert widths == {"out_vec": pins.WORD, "out_top": len(pins.OUTPUTS) - pins.WORD}
 
 
 def test_fixed_phases_sit_on_their_half_ticks(tmp_path):
@@ -79,27 +81,37 @@ def test_held_bit_steers_the_force_pulse(tmp_path):
         bit = DECISIONS[period - 1]
         assert high_halves(waves["bit"], period) == (list(range(HALVES)) if bit else [])
         pulsed, other = ("up_n", "up_p") if bit else ("up_p", "up_n")
-        assert high_halves(waves[pulsed], period) == list(range(16, 32))
+        assert high_halves(waves[pulsed], period) == list(range(16, 31))
         assert high_halves(waves[other], period) == []
-        # the other pull-down holds through fb, the pulsed one closes a half tick after the pulse
+        # the other pull-down holds through fb, the pulsed one closes as the period ends, a half tick
+        # after its pull-up opened
         side, quiet = pulsed[-1], other[-1]
         assert [half for half in high_halves(waves[f"dn_{quiet}"], period) if half >= 2] == list(range(17, 32))
         assert [half for half in high_halves(waves[f"dn_{side}"], period) if half >= 2] == []
         if period + 1 < PERIODS:
-            assert high_halves(waves[f"dn_{side}"], period + 1)[0] == 1
+            following = high_halves(waves[f"dn_{side}"], period + 1)
+            assert following[0] == 0 and 1 not in following
+
+
+def test_precharge_sits_between_pull_down_and_iso(tmp_path):
+    waves = simulate(tmp_path)
+    for half, pre in enumerate(waves["pre"]):
+        if pre:
+            assert not (waves["dn_p"][half] or waves["dn_n"][half] or waves["iso"][half]), half
+            assert not (waves["up_p"][half] or waves["up_n"][half]), half
 
 
 def test_no_pulse_before_the_first_decision(tmp_path):
     waves = simulate(tmp_path)
     assert high_halves(waves["up_p"], 0) == [] and high_halves(waves["up_n"], 0) == []
-    assert high_halves(waves["dn_p"], 0) == [0, 1, *range(17, 32)]
+    assert high_halves(waves["dn_p"], 0) == [0, *range(17, 32)]
 
 
 def test_open_loop_holds_both_stators_low(tmp_path):
     waves = simulate(tmp_path, fb_en=0)
     for period in range(PERIODS):
         assert high_halves(waves["up_p"], period) == [] and high_halves(waves["up_n"], period) == []
-        assert high_halves(waves["dn_n"], period) == [0, 1, *range(17, 32)]
+        assert high_halves(waves["dn_n"], period) == [0, *range(17, 32)]
 
 
 def test_codes_pass_with_complements(tmp_path):

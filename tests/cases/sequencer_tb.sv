@@ -2,14 +2,15 @@
 
 module sequencer_tb;
   logic [14:0] in_vec;
-  logic [48:0] out_vec;
+  logic [31:0] out_vec;
+  logic [17:0] out_top;
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic decision = 1'b0;
   logic fb_en = 1'b1;
   int half;
 
-  sequencer dut (.in_vec(in_vec), .out_vec(out_vec));
+  sequencer dut (.in_vec(in_vec), .out_vec(out_vec), .out_top(out_top));
   assign in_vec = {4'b1010, 7'b0101100, fb_en, decision, rst_n, clk};
 
   always #15.625 clk = ~clk;
@@ -19,7 +20,7 @@ module sequencer_tb;
     #1000 rst_n = 1'b1;
     @(posedge clk);
     for (half = 0; half < 32 * 8; half++) begin
-      #7.8125 $display("%0d %b", half, out_vec);
+      #7.8125 $display("%0d %b", half, {out_top, out_vec});
       #7.8125;
       if (half % 32 == 29) decision = half / 32 == 0 || half / 32 == 1 || half / 32 == 3;
     end
