@@ -11,9 +11,9 @@ vss vss 0 0
 
 * bias, bench current comes up with vdd
 bbench vdd ibias i=10u*min(max(v(vdd), 0)/{vdd}, 1)
-xbias ibias ib_fe ib_i1 ib_i2 vcm_fe vcm_int vgn vgp vdd vss vhv bias
+xbias ibias ib_fe ib_i1 ib_i2 vcm_fe vcm_int vgn vgp vdd vss vhv vpre vpr vnr bias
 
-* logic held in reset: iso 0, dn 1, up 0, each output through 1.5 kohm
+* logic held in reset: iso 0, dn 1, up 0, pre 0, each output through 1.5 kohm
 ehigh high 0 vdd 0 1
 riso vss iso 1.5k
 risob high isob 1.5k
@@ -25,15 +25,16 @@ rup_p vss up_p 1.5k
 rup_pb high up_pb 1.5k
 rup_n vss up_n 1.5k
 rup_nb high up_nb 1.5k
+rpre vss pre 1.5k
 
 * hv gates and switches as in dilate_loop
 xlsiso iso isob iso_g iso_gb vss vgn vss level_shifter
 xlsdnp dn_pb dn_p dnp_gb dnp_g vss vgn vss level_shifter
 xlsdnn dn_nb dn_n dnn_gb dnn_g vss vgn vss level_shifter
-xlsupp up_p up_pb upp_g upb_p iso_gb dnp_gb vss vhv vgp level_shifter_bbm
-xlsupn up_n up_nb upn_g upb_n iso_gb dnn_gb vss vhv vgp level_shifter_bbm
-xfbp stator_p sum_p upb_p dnp_g iso_g vhv vss fb_switch
-xfbn stator_n sum_n upb_n dnn_g iso_g vhv vss fb_switch
+xlsupp up_p up_pb upp_g upb_p iso_gb dnp_gb vss vhv vgp vnr level_shifter_bbm
+xlsupn up_n up_nb upn_g upb_n iso_gb dnn_gb vss vhv vgp vnr level_shifter_bbm
+xfbp stator_p sum_p upb_p dnp_g iso_g vhv vss pre vpre vpr vnr vgn fb_switch
+xfbn stator_n sum_n upb_n dnn_g iso_g vhv vss pre vpre vpr vnr vgn fb_switch
 
 * sensor electrodes, rotor held low by the excitation's ramp resistor
 crotor_p rotor stator_p 7p

@@ -1,4 +1,4 @@
-.subckt level_shifter_bbm in inb out outb ena enb vss vtop vbot
+.subckt level_shifter_bbm in inb out outb ena enb vss vtop vbot vmid
 * set side, pulls a down only while both enables are high
 * the cascode's gate on vtop keeps the stack below about 2.7 v, and the clamp
 * keeps a and the cascode's source a pmos threshold above vss
@@ -16,9 +16,10 @@ xinb sb inb vss vss sg13_hv_nmos w=8u l=0.6u as=2.72p ad=2.72p ps=16.68u pd=16.6
 * latch
 xpa a b vtop vtop sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpb b a vtop vtop sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* long leakers hold the pull-up off while vdd is down
-xla a vbot vtop vtop sg13_hv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xlb b vtop vbot vbot sg13_hv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* long leakers hold the pull-up off while vdd is down, gated from the mid rail so that neither
+* oxide sees the whole of vtop - vbot
+xla a vmid vtop vtop sg13_hv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xlb b vmid vbot vbot sg13_hv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * output, outb follows a into the pull-up gate
 xo1p out a vtop vtop sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
