@@ -69,14 +69,40 @@ def code_sources(prefix, code, bits, vdd):
     return "\n".join(lines)
 
 
+# shifters of the feedback-path deck: request, switch gate, and whether the gate follows the request
+SHIFTERS = [
+    ("iso", "iso", "iso_g", True),
+    ("dn_p", "dn_p", "dnp_g", True),
+    ("dn_n", "dn_n", "dnn_g", True),
+    ("up_p", "up_p", "upb_p", False),
+    ("up_n", "up_n", "upb_n", False),
+]
+RAILS = ["vgn", "vgp", "vpr", "vnr", "vpre"]
+SETTLE_TOLERANCE = 0.02
+
+
+def fbpath_devices(models=("sg13_hv_nmos", "sg13_hv_pmos")):
+    """Devices of the feedback-path deck, with its own node names."""
+    paths = sorted((ROOT / "cells").glob("*.sp")) + [ROOT / "benches" / "fbpath.sp"]
+    subcircuits = netlist.read_subcircuits(paths, top="fbpath")
+    return netlist.find_devices(subcircuits, "fbpath", "", set(models))
+
+
 def feedback_path(env, folder):
-    """a_fb from level_shifter, fb_switch and excitation driving the sensor."""
+    """a_fb, HV device stress, shifter delays, stator settling, precharge and rail kicks of the feedback path."""
     template = (ROOT / "benches" / "fbpath.sp").read_text()
     body = template.split("\n", 1)[1]
     body = re.sub(r"(?is)^\.control.*?^\.endc\s*$", "", body, flags=re.M)
     body = re.sub(r"(?im)^\.end\s*$", "", body)
     period = 1e-6 / env["fs_mhz"]
     stop = period * (len(FBPATH_BITS) + 0.2)
+    devices = fbpath_devices()
+    # the precharge switches are the only sg13_lv devices of the deck that touch a stator's stack
+    switches = {name: nodes for name, nodes in fbpath_devices(("sg13_lv_nmos",)).items() if name.startswith("xfb")}
+    watched = (["stator_p", "stator_n", "rotor", "pre", "xfbp.preg", "xfbn.preg", "vcm_fe"]
+               + [name for shifter in SHIFTERS for name in shifter[1:3]])
+    terminals = {node for group in (devices, switches) for nodes in group.values() for node in nodes}
+    nodes = watched + RAILS + sorted(terminals - set(watched + RAILS + ["0"]))
     deck = "\n".join([
         "* feedback path for a_fb",
         f".include {env['header']}",
@@ -85,24 +111,83 @@ def feedback_path(env, folder):
         ".control",
         f"tran 0.05n {stop:.6g} 0 1n",
         "set wr_singlescale",
-        "wrdata fbpath.txt v(stator_p)-v(rotor) v(stator_n)-v(rotor)",
+        "wrdata fbpath.txt " + " ".join(f"v({node})" for node in nodes),
         ".endc",
         ".end",
     ])
     cpu = run_spice(deck, folder, "fbpath")
-    table = measure.read_singlescale(folder / "fbpath.txt", ["p", "n"])
+    table = measure.read_singlescale(folder / "fbpath.txt", nodes)
+    times = table["x"]
     tick = period / TICKS
-    totals = []
+    figures = {}
+
+    # mean force over the four middle periods
+    driven = {side: [value - rotor for value, rotor in zip(table[f"stator_{side}"], table["rotor"])] for side in "pn"}
     starts = {0: [], 1: []}
     for index, bit in enumerate(FBPATH_BITS[1:-1], 1):
         starts[bit].append(index * period + tick)
     values = []
     for bit, side in ((1, ("n", "p")), (0, ("p", "n"))):
         if starts[bit]:
-            value = measure.feedback_acceleration(table["x"], table[side[0]], table[side[1]], period, starts[bit], **SENSOR)
+            value = measure.feedback_acceleration(times, driven[side[0]], driven[side[1]], period, starts[bit], **SENSOR)
             values.append((value, len(starts[bit])))
-    a_fb = sum(value * count for value, count in values) / sum(count for _, count in values)
-    return a_fb, cpu
+    figures["a_fb_g"] = sum(value * count for value, count in values) / sum(count for _, count in values)
+
+    (vgs, vgs_device), (vgd, vgd_device), (vds, vds_device) = measure.device_stress(table, devices, start=0.0, times=times)
+    figures.update(hv_vgs_max_v=vgs, hv_vgd_max_v=vgd, hv_vds_max_v=vds)
+    stress = f"|vgs| by {vgs_device}, |vgd| by {vgd_device}, |vds| by {vds_device}"
+    low = measure.device_stress(table, switches, start=0.0, times=times)
+    figures["precharge_lv_max_v"] = max(value for value, _ in low)
+
+    # each shifter from its request at vdd/2 to its gate at the middle of the gate's own swing
+    threshold = {}
+    for name, request, gate, follows in SHIFTERS:
+        swing = [value for time, value in zip(times, table[gate]) if time >= period]
+        threshold[gate] = (max(swing) + min(swing)) / 2
+        for edge, rising in (("on", True), ("off", False)):
+            delays = measure.edge_delays(times, table[request], table[gate], (env["vdd"] / 2, threshold[gate]),
+                                         (rising, rising == follows), tick)
+            figures[f"delay_{name}_{edge}_ns"] = max(delays) * 1e9
+
+    # stator from the pull-up gate's fall to within 2% of vhv, for every pulse up to its end
+    settle = []
+    for side in "pn":
+        gate = f"upb_{side}"
+        falls = measure.falling_edges(times, table[gate], threshold[gate])
+        ends = measure.falling_edges(times, table[f"up_{side}"], env["vdd"] / 2)
+        for fall in falls:
+            end = min((end for end in ends if end > fall), default=None)
+            if end is None:
+                raise measure.MeasureError(f"pulse on {side} at {fall:.6g} s has no end")
+            settle.append(measure.settling_time(times, table[f"stator_{side}"], fall, end, env["vhv"],
+                                                SETTLE_TOLERANCE * env["vhv"]))
+    figures["stator_settle_ns"] = max(settle) * 1e9
+
+    # break before make: pull-up gate up to pull-down gate up, pull-down gate down to precharge gate up
+    after_pullup, after_pulldown = [], []
+    for side in "pn":
+        gate, pulldown = f"upb_{side}", f"dn{side}_g"
+        after_pullup += measure.edge_delays(times, table[gate], table[pulldown], (threshold[gate], threshold[pulldown]),
+                                            (True, True), tick)
+        after_pulldown += measure.edge_delays(times, table[pulldown], table[f"xfb{side}.preg"],
+                                              (threshold[pulldown], env["vdd"] / 2), (False, True), tick)
+    figures["gap_up_dn_ns"] = min(after_pullup) * 1e9
+    figures["gap_dn_pre_ns"] = min(after_pulldown) * 1e9
+
+    # stator against vcm_fe as the precharge ends, before iso connects it
+    errors = []
+    for end in measure.falling_edges(times, table["pre"], env["vdd"] / 2):
+        if end > period:
+            for side in "pn":
+                errors.append(measure.interpolate(times, table[f"stator_{side}"], end)
+                              - measure.interpolate(times, table["vcm_fe"], end))
+    if not errors:
+        raise measure.MeasureError("no precharge after the first period")
+    figures["precharge_error_mv"] = max(errors, key=abs) * 1e3
+
+    for rail in RAILS:
+        figures[f"kick_{rail}_mv"] = measure.peak_to_peak(times, table[rail], period) * 1e3
+    return figures, stress, cpu
 
 
 def dut_nets():
@@ -134,16 +219,37 @@ def mos_count():
     return len(devices({"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}))
 
 
+def shim_bits(text):
+    """Port bits in the order of ngspice's Verilator shim, from the VL_DATA lines that vlnggen writes."""
+    bits = []
+    for name, msb, lsb in re.findall(r"(?m)^VL_DATA\(\d*,(\w+),(\d+),(\d+)\)\s*$", text):
+        if int(msb) < int(lsb):
+            raise measure.MeasureError(f"port {name}: msb {msb} below lsb {lsb}")
+        bits += [f"{name}[{index}]" for index in range(int(msb), int(lsb) - 1, -1)]
+    if not bits:
+        raise measure.MeasureError("no VL_DATA line")
+    return bits
+
+
+def shim_order(header, names):
+    """Pin names in the shim's order; every pin of `names` must appear exactly once."""
+    pin_of = dict(pins.ports())
+    order = [pin_of.get(bit) for bit in shim_bits(header.read_text())]
+    if sorted(name for name in order if name) != sorted(names) or None in order:
+        raise measure.MeasureError(f"{header} does not list the logic's pins {' '.join(names)}")
+    return order
+
+
 def cosim_lines(vdd):
     """The logic by d_cosim, Verilator's model copied into the run folder, each output through a kit buffer's resistance."""
     inputs = pins.INPUTS
     outputs = pins.OUTPUTS
-    # d_cosim lists a vector from its top bit
+    shim = ROOT / "build" / "verilator" / "sequencer_obj_dir"
     return "\n".join([
         f"alogic_in [{' '.join(inputs)}] [{' '.join(name + '_d' for name in inputs)}] logic_adc",
         f".model logic_adc adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=10p fall_delay=10p",
-        f"alogic [{' '.join(name + '_d' for name in reversed(inputs))}]",
-        f"+ [{' '.join(name + '_d' for name in reversed(outputs))}] logic_rtl",
+        f"alogic [{' '.join(name + '_d' for name in shim_order(shim / 'inputs.h', inputs))}]",
+        f"+ [{' '.join(name + '_d' for name in shim_order(shim / 'outputs.h', outputs))}] logic_rtl",
         '.model logic_rtl d_cosim simulation="./sequencer.so" delay=1e-9',
         f"alogic_out [{' '.join(name + '_d' for name in outputs)}] [{' '.join(name + '_a' for name in outputs)}] logic_dac",
         f".model logic_dac dac_bridge out_low=0 out_high={vdd:.4g} out_undef=0 t_rise=300p t_fall=300p input_load=1e-15",
@@ -295,8 +401,11 @@ def plot(folder, times, table, edges, bits, period):
 def main():
     env = environment()
     folder = env["dir"]
-    a_fb, cpu_fbpath = feedback_path(env, folder)
-    print(f"a_fb_g = {a_fb:.5g}")
+    path_figures, stress, cpu_fbpath = feedback_path(env, folder)
+    a_fb = path_figures["a_fb_g"]
+    for name, value in path_figures.items():
+        print(f"{'fbpath_' if name.startswith('hv_') else ''}{name} = {value:.5g}")
+    print(f"# feedback path: {stress}")
     print(f"cpu_fbpath_min = {cpu_fbpath / 60:.3g}")
     if CYCLES == 0:
         return

@@ -78,6 +78,64 @@ def rising_edges(times, values, threshold):
     return edges
 
 
+def falling_edges(times, values, threshold):
+    """Instants where a waveform crosses the threshold downwards, interpolated."""
+    return rising_edges(times, [-value for value in values], -threshold)
+
+
+def edge_delays(times, request, response, thresholds, rising, within):
+    """Delay from each edge of `request` to the next edge of `response`.
+
+    `thresholds` and `rising` are (request, response) pairs; a request edge
+    with no response edge within `within` seconds is an error.
+    """
+    if not within > 0:
+        raise MeasureError(f"window of {within} s")
+    edges = []
+    for values, threshold, upwards in zip((request, response), thresholds, rising):
+        edges.append((rising_edges if upwards else falling_edges)(times, values, threshold))
+    if not edges[0]:
+        raise MeasureError("no request edge")
+    delays = []
+    for start in edges[0]:
+        later = [edge - start for edge in edges[1] if start <= edge <= start + within]
+        if not later:
+            raise MeasureError(f"no response within {within:.3g} s of the request at {start:.6g} s")
+        delays.append(later[0])
+    return delays
+
+
+def settling_time(times, values, start, stop, target, tolerance):
+    """Time from `start` until a waveform stays within `tolerance` of `target` up to `stop`."""
+    if len(times) != len(values):
+        raise MeasureError("waveform and times differ in length")
+    if not (times[0] <= start < stop <= times[-1]):
+        raise MeasureError(f"window {start} to {stop} not inside the record")
+    if not tolerance > 0:
+        raise MeasureError(f"tolerance of {tolerance}")
+    if abs(interpolate(times, values, stop) - target) > tolerance:
+        raise MeasureError(f"not within {tolerance:.3g} of {target:.4g} at {stop:.6g} s")
+    settled = start
+    previous = (start, interpolate(times, values, start))
+    for time, value in [(t, v) for t, v in zip(times, values) if start < t < stop] + [(stop, interpolate(times, values, stop))]:
+        if abs(previous[1] - target) > tolerance >= abs(value - target):
+            # entry into the band, interpolated on the edge that it crosses
+            edge = target + math.copysign(tolerance, previous[1] - target)
+            settled = previous[0] + (edge - previous[1]) / (value - previous[1]) * (time - previous[0])
+        previous = (time, value)
+    return settled - start
+
+
+def peak_to_peak(times, values, start):
+    """Largest minus smallest value after `start`."""
+    if len(times) != len(values):
+        raise MeasureError("waveform and times differ in length")
+    window = [value for time, value in zip(times, values) if time >= start]
+    if len(window) < 2:
+        raise MeasureError(f"fewer than two samples after {start}")
+    return max(window) - min(window)
+
+
 def reference_density(accel_g, a_fb_g):
     """Ones density that balances accel_g against a mean feedback of a_fb_g."""
     if not a_fb_g > 0:

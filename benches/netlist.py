@@ -8,12 +8,20 @@ class NetlistError(ValueError):
     pass
 
 
-def read_subcircuits(paths):
-    """Map subckt name -> (ports, list of (instance, nodes, model)) from SPICE files."""
+def read_subcircuits(paths, top=None):
+    """Map subckt name -> (ports, list of (instance, nodes, model)) from SPICE files.
+
+    With `top`, the last path is a bench deck: its title line is skipped and
+    the instances outside any subcircuit are kept under that name, with no ports.
+    """
     subcircuits = {}
-    for path in paths:
+    outside = []
+    for order, path in enumerate(paths):
         lines = []
-        for raw in Path(path).read_text().splitlines():
+        text = Path(path).read_text().splitlines()
+        if top is not None and order == len(paths) - 1:
+            text = text[1:]
+        for raw in text:
             line = raw.split(" $ ")[0].rstrip()
             if not line or line.startswith("*"):
                 continue
@@ -35,11 +43,13 @@ def read_subcircuits(paths):
                     raise NetlistError(f"{path}: .ends without .subckt")
                 subcircuits[current[0]] = (current[1], current[2])
                 current = None
-            elif current is not None and keyword[0] in "xn":
+            elif keyword[0] in "xn":
                 nodes = [word.lower() for word in words[1:] if "=" not in word]
-                current[2].append((keyword, nodes[:-1], nodes[-1]))
+                (current[2] if current is not None else outside).append((keyword, nodes[:-1], nodes[-1]))
         if current is not None:
             raise NetlistError(f"{path}: {current[0]} has no .ends")
+    if top is not None:
+        subcircuits[top] = ([], outside)
     return subcircuits
 
 
@@ -55,21 +65,24 @@ def find_devices(subcircuits, top, instance, models, net_of=None):
     net_of = net_of or {}
     found = {}
 
+    def below(name):
+        return f"{instance}.{name}" if instance else name
+
     def resolve(node):
         if node in ("0", "gnd"):
             return "0"
         if node in net_of:
             return net_of[node]
-        return f"{instance}.{node}"
+        return below(node)
 
     for name, nodes, model in elements:
         if model in models:
             drain, gate, source = (resolve(node) for node in nodes[:3])
-            found[f"{instance}.{name}"] = (drain, gate, source)
+            found[below(name)] = (drain, gate, source)
         elif model in subcircuits:
             child_ports = subcircuits[model][0]
             if len(child_ports) != len(nodes):
-                raise NetlistError(f"{instance}.{name}: {len(nodes)} nodes for {len(child_ports)} ports of {model}")
+                raise NetlistError(f"{below(name)}: {len(nodes)} nodes for {len(child_ports)} ports of {model}")
             mapping = {port: resolve(node) for port, node in zip(child_ports, nodes)}
-            found |= find_devices(subcircuits, model, f"{instance}.{name}", models, mapping)
+            found |= find_devices(subcircuits, model, below(name), models, mapping)
     return found

@@ -283,3 +283,65 @@ def test_solver_counts_takes_the_transient_line_not_the_total():
 def test_solver_counts_rejects_missing_or_garbled_lines(text):
     with pytest.raises(MeasureError):
         measure.solver_counts(text)
+
+
+# edges, delays, settling and kicks of the feedback path
+
+def test_falling_edges_interpolates_and_ignores_rising():
+    times = [0.0, 1.0, 2.0, 3.0]
+    values = [1.0, 0.0, 1.0, 0.5]
+    assert measure.falling_edges(times, values, 0.25) == [pytest.approx(0.75)]
+    assert measure.falling_edges(times, values, 0.75) == [pytest.approx(0.25), pytest.approx(2.5)]
+
+
+def test_edge_delays_pairs_each_request_with_the_next_response():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0]
+    request = [0, 1, 1, 1, 0, 0, 1, 1, 1]
+    # response falls 1.5 after each request rises, inverted and with its own swing
+    response = [3, 3, 3, 0, 0, 3, 3, 3, 0]
+    delays = measure.edge_delays(times, request, response, (0.5, 1.5), (True, False), 3.0)
+    assert delays == [pytest.approx(2.0), pytest.approx(2.0)]
+    # the response's other edge is not taken: the second request has no rising response after it
+    assert measure.edge_delays(times[:6], request[:6], response[:6], (0.5, 1.5), (True, True), 4.5) == [
+        pytest.approx(4.0)]
+    with pytest.raises(MeasureError):
+        measure.edge_delays(times, request, response, (0.5, 1.5), (True, True), 4.5)
+
+
+def test_edge_delays_rejects_missing_response():
+    times = [0.0, 1.0, 2.0, 3.0]
+    with pytest.raises(MeasureError):
+        measure.edge_delays(times, [0, 1, 1, 1], [0, 0, 0, 0], (0.5, 0.5), (True, True), 2.0)
+    with pytest.raises(MeasureError):
+        measure.edge_delays(times, [0, 0, 0, 0], [0, 1, 1, 1], (0.5, 0.5), (True, True), 2.0)
+
+
+def test_settling_time_of_an_exponential():
+    tau = 1e-9
+    times = [index * 1e-11 for index in range(2001)]
+    values = [3.0 - 2.65 * math.exp(-time / tau) for time in times]
+    # 2% of 3 V is 60 mV: ln(2.65 / 0.06) = 3.788 time constants
+    settled = measure.settling_time(times, values, 0.0, times[-1], 3.0, 0.06)
+    assert settled == pytest.approx(3.788e-9, rel=2e-3)
+    # a ringing waveform settles at its last entry into the band
+    ringing = [3.0 + (0.1 if 5e-9 < time < 6e-9 else 0.0) for time in times]
+    assert measure.settling_time(times, ringing, 0.0, times[-1], 3.0, 0.06) == pytest.approx(6e-9, abs=2e-11)
+
+
+def test_settling_time_rejects_unsettled_and_bad_windows():
+    times = [0.0, 1.0, 2.0]
+    with pytest.raises(MeasureError):
+        measure.settling_time(times, [0.0, 1.0, 2.0], 0.0, 2.0, 3.0, 0.06)
+    with pytest.raises(MeasureError):
+        measure.settling_time(times, [3.0, 3.0, 3.0], 0.5, 2.5, 3.0, 0.06)
+    with pytest.raises(MeasureError):
+        measure.settling_time(times, [3.0, 3.0], 0.0, 1.0, 3.0, 0.06)
+
+
+def test_peak_to_peak_skips_start_up():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [0.0, 2.8, 2.9, 2.75, 2.8]
+    assert measure.peak_to_peak(times, values, 1.5) == pytest.approx(0.15)
+    assert measure.peak_to_peak(times, values, 0.0) == pytest.approx(2.9)
+    with pytest.raises(MeasureError):
+        measure.peak_to_peak(times, values, 3.5)

@@ -42,3 +42,13 @@ def test_unterminated_subcircuit_fails(tmp_path):
     path.write_text(CELLS.replace(".ends top\n", ""))
     with pytest.raises(netlist.NetlistError):
         netlist.read_subcircuits([path])
+
+
+def test_bench_deck_instances_resolve_to_its_own_nets(tmp_path):
+    cells = tmp_path / "cells.sp"
+    cells.write_text(CELLS)
+    deck = tmp_path / "bench.sp"
+    deck.write_text("x title line that is not an instance\nvdd vdd 0 1.2\nxa in out vdd 0 inner\n.end\n")
+    subcircuits = netlist.read_subcircuits([cells, deck], top="bench")
+    found = netlist.find_devices(subcircuits, "bench", "", {"sg13_hv_nmos"})
+    assert found == {"xa.xh": ("out", "in", "0")}
