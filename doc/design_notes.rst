@@ -120,8 +120,97 @@ every corner, in both supply orders, the pull-up gates stayed within 0.4 V of vh
 below 14 mV. The powerup bench now runs both orders with 10 us ramps at every corner, with the stators
 loaded as in the sensor. The pull-up gates stay within 0.29 V of vhv (ss_cold), each stator below
 12 mV and the iso gate below 0.1 V. The kit's smallest threshold of the 160 um pull-up is 0.62 V (ff_cold,
-|VDS| of 3 V), so the gate row holds it at 0.5 V. The unstacked fb_switch still
-holds up to 3.654 V across a gate oxide (VGD at ff_cold).
+|VDS| of 3 V), so the gate row holds it at 0.5 V. The unstacked fb_switch held up to 3.654 V
+across a gate oxide (VGD at ff_cold); the stacked one is described below.
+
+Stacked switches and precharge
+------------------------------
+
+Each switch of fb_switch is now a pair of sg13_hv devices in series. The inner (stator-side) gates sit
+on fixed rails from bias: the pull-up's on vpr (0.18 vhv), the pull-down's on vnr (0.55 vhv) and the
+isolation switch's on vgn. A sg13_lv nMOS joins the pull-down's middle node to vpre, a follower output
+near vcm_fe, during the new phase pre (half ticks 1 to 2), so each stator is charged from vpre through
+the pull-down's inner device before iso connects it to the summing node. The figures below are from
+``LOOP_CYCLES=0 signoff sim signoff/dilate_loop.toml loop --corner tt,ss_hot,ss_cold,ff_cold --samples 0``
+(the feedback-path run, schematic).
+
++----------------------------------------------+------------+------------+------------+------------+
+| Figure                                       | tt         | ss_hot     | ss_cold    | ff_cold    |
++==============================================+============+============+============+============+
+| a_fb (g)                                     | 3.668      | 3.027      | 4.360      | 4.370      |
++----------------------------------------------+------------+------------+------------+------------+
+| largest HV abs(VGS) or abs(VGD) (V)          | 2.944      | 2.637      | 3.082      | 3.253      |
++----------------------------------------------+------------+------------+------------+------------+
+| largest HV abs(VDS) (V)                      | 2.944      | 2.658      | 3.139      | 3.253      |
++----------------------------------------------+------------+------------+------------+------------+
+| largest voltage on a precharge nMOS (V)      | 1.324      | 1.182      | 1.361      | 1.469      |
++----------------------------------------------+------------+------------+------------+------------+
+| stator within 2% of vhv after upb falls (ns) | 2.38       | 3.45       | 2.34       | 1.63       |
++----------------------------------------------+------------+------------+------------+------------+
+| pull-up shifter on, off (ns)                 | 4.05, 5.88 | 6.26, 8.58 | 4.18, 5.71 | 2.63, 3.98 |
++----------------------------------------------+------------+------------+------------+------------+
+| pull-down shifter on, off (ns)               | 2.64, 0.90 | 4.13, 1.47 | 2.71, 1.47 | 1.70, 0.59 |
++----------------------------------------------+------------+------------+------------+------------+
+| iso shifter on, off (ns)                     | 4.45, 0.92 | 6.94, 1.46 | 4.33, 1.31 | 2.84, 0.61 |
++----------------------------------------------+------------+------------+------------+------------+
+| pull-up gate off to pull-down gate on (ns)   | 12.3       | 11.1       | 12.6       | 13.3       |
++----------------------------------------------+------------+------------+------------+------------+
+| pull-down gate off to precharge gate on (ns) | 1.98       | 1.63       | 1.60       | 2.07       |
++----------------------------------------------+------------+------------+------------+------------+
+| stator less vcm_fe as pre ends (mV)          | +2.3       | -8.3       | -20.9      | +9.3       |
++----------------------------------------------+------------+------------+------------+------------+
+| kick of vgn, vgp (mV)                        | 96, 51     | 77, 39     | 93, 48     | 118, 67    |
++----------------------------------------------+------------+------------+------------+------------+
+| kick of vpr, vnr, vpre (mV)                  | 60, 15, 75 | 44, 11, 60 | 56, 14, 58 | 80, 21, 92 |
++----------------------------------------------+------------+------------+------------+------------+
+
+The pull-up shifter's turn-on waits in its interlock for iso and the pull-down to open. A kick is the
+rail's peak-to-peak excursion after the first period; vpre's is the stators' precharge, by design.
+
+The leaker of the pull-up shifter, gate on vgp and source on vhv, reached 3.45 V of abs(VGS) at ss_cold in
+the loop run of commit 9818f30. vgp is charged by an 8 uA branch and took microseconds to follow
+vhv's 200 ns ramp, so early in the run its gate was near 0 V; the output stage's pMOS saw the same. Both
+leakers now have their gates on vnr, and vgp, vnr and vpr have part of their decoupling to vhv in the
+ratio of their dividers, so each follows vhv at once. The stack rails were first resistive dividers with
+all of their decoupling to vss: in a three-period loop run at tt (schematic, a design run) the pull-down
+stack stayed off for microseconds, a stator held 3.3 V into iso and dumped it onto its summing node.
+With the split decoupling a three-period loop run at ss_cold kept every HV device within 3.07 V from
+time zero.
+
+The suggested timing closed the pulsed side's pull-down at half tick 0, as the pull-up request ended.
+The pull-down shifter turned on in 2.7 ns and the pull-up shifter off in 5.4 ns at ss_cold, so both
+conducted and the stator fell to 3.3 V. As the pull-down's enable fell, it also pushed the pull-up
+shifter's still discharged set stack to -0.77 V, 3.6 V below the other enable's gate. A 150 fF capacitor
+on that stack node slowed the pull-up's turn-off to 8.2 ns. An interlock that held the pull-down
+shifter's set path until upb was high left 4.4 ns of dump at ss_hot, and the stator was still at 0.57 V
+when the precharge began (253 mV above vcm_fe). Its level-down node, an nMOS pass device from upb with
+its gate on vgn, also crept up to 3.41 V at ff_cold, because nothing held it while upb was high. The
+pull-up request now ends at half tick 31 instead, and the stator floats at vhv until both pull-downs
+close at half tick 0, which keeps the force for the whole pulse; the gap is a half tick of the logic.
+
+The precharge gate first rose with the logic at half tick 1, while the pull-down gate fell 1.5 ns later,
+so vpre was briefly shorted to vss and dipped 106 mV, leaving the stators 91 mV below vcm_fe (ss_cold).
+An rppd and the gate's capacitance now delay the turn-on, and a diode-connected nMOS empties the gate
+when pre falls. The pull-down's inner device, with its gate at 0.55 vhv, saturates while the stator is
+high; at 80 um it had not emptied the stator by the end of the dump at ss_cold, so it is 120 um.
+
+The follower cannot resupply the stators' 6.4 pC within the half tick, so vpre dips 58 to 92 mV and its
+rest level is set above vcm_fe by the replica divider. The replica and the follower first had fingers of
+2 um and 10 um and differed by 48 mV; they now share 2 um fingers and their current density.
+
+In the power-up bench (``signoff sim signoff/dilate_loop.toml powerup`` at the four corners, schematic)
+each stator stays below 44 mV, the pull-up gates within 0.157 V of vhv and the iso gate below 0.11 V, in
+both supply orders. The stators' peak was 12 mV with the unstacked switches; the cause of the rise was
+not looked into.
+
+The feedback-path deck's operating point failed at ff_cold once the precharge gate's diode was added;
+node sets for the rails and the precharge gates fixed it.
+
+ngspice's Verilator shim tests each output bit with ``1 << i`` on an int, so bit 32 and above of a port
+read as bit 0 and up. With the logic's 49 outputs on one port, cint and cfb and their complements
+followed other phases in every cosimulated loop run (cfb3b followed up_p, in a logic-only deck with the
+Verilator model of commit 70c9bfd). The outputs above the first 32 now leave by a second port, out_top,
+and the loop bench takes the shim's port order from the headers that vlnggen writes.
 
 First-cut sequencer, phase driver and comparator
 ------------------------------------------------
