@@ -177,7 +177,7 @@ stack stayed off for microseconds, a stator held 3.3 V into iso and dumped it on
 With the split decoupling a three-period loop run at ss_cold kept every HV device within 3.07 V from
 time zero.
 
-The suggested timing closed the pulsed side's pull-down at half tick 0, as the pull-up request ended.
+The first timing tried closed the pulsed side's pull-down at half tick 0, as the pull-up request ended.
 The pull-down shifter turned on in 2.7 ns and the pull-up shifter off in 5.4 ns at ss_cold, so both
 conducted and the stator fell to 3.3 V. As the pull-down's enable fell, it also pushed the pull-up
 shifter's still discharged set stack to -0.77 V, 3.6 V below the other enable's gate. A 150 fF capacitor
