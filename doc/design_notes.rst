@@ -174,8 +174,9 @@ leakers now have their gates on vnr, and vgp, vnr and vpr have part of their dec
 ratio of their dividers, so each follows vhv at once. The stack rails were first resistive dividers with
 all of their decoupling to vss: in a three-period loop run at tt (schematic, a design run) the pull-down
 stack stayed off for microseconds, a stator held 3.3 V into iso and dumped it onto its summing node.
-With the split decoupling a three-period loop run at ss_cold kept every HV device within 3.07 V from
-time zero.
+With the split decoupling, three-period loop design runs (``LOOP_CYCLES=3``, schematic) kept every HV
+device within 2.91 V at tt, 3.07 V at ss_cold and 3.22 V at ff_cold from time zero. The feedback-path run
+takes 0.54 to 0.71 CPU minutes.
 
 The first timing tried closed the pulsed side's pull-down at half tick 0, as the pull-up request ended.
 The pull-down shifter turned on in 2.7 ns and the pull-up shifter off in 5.4 ns at ss_cold, so both
