@@ -54,7 +54,7 @@ xcprb vpr vss cap_cmim w=120u l=132u
 * like vcm_fe and not the follower's threshold
 xrpa vdd vpg vss rppd w=0.5u l=380u
 xmpr vpg vpg vps vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrpb vps vss vss rppd w=0.5u l=66u
+xrpb vps vss vss rppd w=0.5u l=68u
 xrpc vdd vps vss rppd w=0.5u l=140u
 xmpf vdd vpg vpre vss sg13_lv_nmos w=20u l=0.13u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u $ fingers and current density of xmpr
 xrpf vpre vss vss rppd w=0.5u l=33u

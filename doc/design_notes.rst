@@ -157,11 +157,11 @@ the pull-down's inner device before iso connects it to the summing node. The fig
 +----------------------------------------------+------------+------------+------------+------------+
 | pull-down gate off to precharge gate on (ns) | 1.98       | 1.63       | 1.60       | 2.07       |
 +----------------------------------------------+------------+------------+------------+------------+
-| stator less vcm_fe as pre ends (mV)          | +2.3       | -8.3       | -20.9      | +9.3       |
+| stator less vcm_fe as pre ends (mV)          | +7.5       | -4.0       | -16.6      | +15.3      |
 +----------------------------------------------+------------+------------+------------+------------+
 | kick of vgn, vgp (mV)                        | 96, 51     | 77, 39     | 93, 48     | 118, 67    |
 +----------------------------------------------+------------+------------+------------+------------+
-| kick of vpr, vnr, vpre (mV)                  | 60, 15, 75 | 44, 11, 60 | 56, 14, 58 | 80, 21, 92 |
+| kick of vpr, vnr, vpre (mV)                  | 60, 15, 76 | 44, 11, 61 | 56, 14, 59 | 80, 21, 93 |
 +----------------------------------------------+------------+------------+------------+------------+
 
 The pull-up shifter's turn-on waits in its interlock for iso and the pull-down to open. A kick is the
@@ -195,7 +195,7 @@ An rppd and the gate's capacitance now delay the turn-on, and a diode-connected 
 when pre falls. The pull-down's inner device, with its gate at 0.55 vhv, saturates while the stator is
 high; at 80 um it had not emptied the stator by the end of the dump at ss_cold, so it is 120 um.
 
-The follower cannot resupply the stators' 6.4 pC within the half tick, so vpre dips 58 to 92 mV and its
+The follower cannot resupply the stators' 6.4 pC within the half tick, so vpre dips 59 to 93 mV and its
 rest level is set above vcm_fe by the replica divider. The replica and the follower first had fingers of
 2 um and 10 um and differed by 48 mV; they now share 2 um fingers and their current density.
 
