@@ -9,7 +9,7 @@ dilate-loop electronic noise, both sample configurations
 vsupply vdd 0 {vdd}
 vhigh vhv 0 {vhv}
 ibench vdd ibias 10u
-xbias ibias ib_fe ib_i1 ib_i2 vcm_fe vcm_int vgn vgp vdd 0 vhv bias
+xbias ibias ib_fe ib_i1 ib_i2 vcm_fe vcm_int vgn vgp vdd 0 vhv vpre vpr vnr bias
 
 * sense phase held: iso on, rst off, sampling plates on the reference (cds_on 0) or on the integrators (1)
 vlow low 0 0
@@ -42,8 +42,8 @@ xint1 s1p s1n o1p o1n low high low vcm_fe vcm_int ib_i1 low high high low vdd 0 
 xint2 s2p s2n o1p o1n o2p o2n low high low high high low high high high high low low low low
 + low vcm_fe vcm_int ib_i2 low high high low vdd 0 integrator2
 xexc low rotor excb vdd 0 excitation
-xfbp stator_p sum_p vhv low vgn vhv 0 fb_switch
-xfbn stator_n sum_n vhv low vgn vhv 0 fb_switch
+xfbp stator_p sum_p vhv low vgn vhv 0 low vpre vpr vnr vgn fb_switch
+xfbn stator_n sum_n vhv low vgn vhv 0 low vpre vpr vnr vgn fb_switch
 
 * dc servos, open at ac: switched-capacitor nodes have no dc path of their own
 .include servo.inc

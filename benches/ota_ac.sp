@@ -80,23 +80,23 @@ cloadn xn 0 {cload}
 
 * one bias cell per set of copies
 iref1 vdd ibias1 10u
-xb1 ibias1 ibfe1 ibi11 ibi21 vcmfe1 vcmint1 vgn1 vgp1 vdd 0 vhv bias
+xb1 ibias1 ibfe1 ibi11 ibi21 vcmfe1 vcmint1 vgn1 vgp1 vdd 0 vhv vpre1 vpr1 vnr1 bias
 iref2 vdd ibias2 10u
-xb2 ibias2 ibfe2 ibi12 ibi22 vcmfe2 vcmint2 vgn2 vgp2 vdd 0 vhv bias
+xb2 ibias2 ibfe2 ibi12 ibi22 vcmfe2 vcmint2 vgn2 vgp2 vdd 0 vhv vpre2 vpr2 vnr2 bias
 iref3 vdd ibias3 10u
-xb3 ibias3 ibfe3 ibi13 ibi23 vcmfe3 vcmint3 vgn3 vgp3 vdd 0 vhv bias
+xb3 ibias3 ibfe3 ibi13 ibi23 vcmfe3 vcmint3 vgn3 vgp3 vdd 0 vhv vpre3 vpr3 vnr3 bias
 iref4 vdd ibias4 10u
-xb4 ibias4 ibfe4 ibi14 ibi24 vcmfe4 vcmint4 vgn4 vgp4 vdd 0 vhv bias
+xb4 ibias4 ibfe4 ibi14 ibi24 vcmfe4 vcmint4 vgn4 vgp4 vdd 0 vhv vpre4 vpr4 vnr4 bias
 iref5 vdd ibias5 10u
-xb5 ibias5 ibfe5 ibi15 ibi25 vcmfe5 vcmint5 vgn5 vgp5 vdd 0 vhv bias
+xb5 ibias5 ibfe5 ibi15 ibi25 vcmfe5 vcmint5 vgn5 vgp5 vdd 0 vhv vpre5 vpr5 vnr5 bias
 iref6 vdd ibias6 10u
-xb6 ibias6 ibfe6 ibi16 ibi26 vcmfe6 vcmint6 vgn6 vgp6 vdd 0 vhv bias
+xb6 ibias6 ibfe6 ibi16 ibi26 vcmfe6 vcmint6 vgn6 vgp6 vdd 0 vhv vpre6 vpr6 vnr6 bias
 iref7 vdd ibias7 10u
-xb7 ibias7 ibfe7 ibi17 ibi27 vcmfe7 vcmint7 vgn7 vgp7 vdd 0 vhv bias
+xb7 ibias7 ibfe7 ibi17 ibi27 vcmfe7 vcmint7 vgn7 vgp7 vdd 0 vhv vpre7 vpr7 vnr7 bias
 iref8 vdd ibias8 10u
-xb8 ibias8 ibfe8 ibi18 ibi28 vcmfe8 vcmint8 vgn8 vgp8 vdd 0 vhv bias
+xb8 ibias8 ibfe8 ibi18 ibi28 vcmfe8 vcmint8 vgn8 vgp8 vdd 0 vhv vpre8 vpr8 vnr8 bias
 iref9 vdd ibias9 10u
-xb9 ibias9 ibfe9 ibi19 ibi29 vcmfe9 vcmint9 vgn9 vgp9 vdd 0 vhv bias
+xb9 ibias9 ibfe9 ibi19 ibi29 vcmfe9 vcmint9 vgn9 vgp9 vdd 0 vhv vpre9 vpr9 vnr9 bias
 
 * front end copies: voltage and current injection, cm closed, cm forced
 xvcds vdd vhv p1 p1b p2 p2b ibfe1 vcmfe1 fe_cds vd=1

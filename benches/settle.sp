@@ -15,7 +15,7 @@ dilate-loop front-end settling
 vsupply vdd 0 pwl(0 0 200n {vdd})
 vhigh vhv 0 pwl(0 0 200n {vhv})
 ibench vdd ibias 10u
-xbias ibias ib_fe ib_i1 ib_i2 vcm_fe vcm_int vgn vgp vdd 0 vhv bias
+xbias ibias ib_fe ib_i1 ib_i2 vcm_fe vcm_int vgn vgp vdd 0 vhv vpre vpr vnr bias
 vfs fs_read 0 {fs_mhz}
 
 * switch gates on the logic's half ticks, each through a buffer's 1.5 kohm
@@ -48,9 +48,12 @@ rclr clr_s clrc 1.5k
 vlow low 0 0
 vhigh_logic high 0 {vdd}
 
-* hv gates at the level shifters' swing: iso from half tick 2 to 16, pull-downs on from 17 to the next 2
+* hv gates at the level shifters' swing: iso from half tick 2 to 16, pull-downs on from 17 to the next 1,
+* the stators' precharge from 1 to 2
 viso iso_s 0 pulse(0 {vhv-0.65} {start+2*half} 0.5n 0.5n {14*half} {per})
-vdn dn_s 0 pulse({vhv-0.65} 0 {start+2*half} 0.5n 0.5n {15*half} {per})
+vdn dn_s 0 pulse({vhv-0.65} 0 {start+half} 0.5n 0.5n {16*half} {per})
+vprecharge pre_s 0 pulse(0 {vdd} {start+half} {edge} {edge} {half} {per})
+rpre pre_s pre 1.5k
 riso iso_s iso_g 1k
 rdn dn_s dn_g 1k
 
@@ -78,8 +81,8 @@ xint1 s1p s1n o1p o1n low high clrc vcm_fe vcm_int ib_i1 cm1 cm1b cm2 cm2b vdd 0
 xint2 s2p s2n o1p o1n o2p o2n low high int_s int_sb int_r int_rb high high high high low low low low
 + clrc vcm_fe vcm_int ib_i2 cm1 cm1b cm2 cm2b vdd 0 integrator2
 xexc sns rotor excb vdd 0 excitation
-xfbp stator_p sum_p vhv dn_g iso_g vhv 0 fb_switch
-xfbn stator_n sum_n vhv dn_g iso_g vhv 0 fb_switch
+xfbp stator_p sum_p vhv dn_g iso_g vhv 0 pre vpre vpr vnr vgn fb_switch
+xfbn stator_n sum_n vhv dn_g iso_g vhv 0 pre vpre vpr vnr vgn fb_switch
 ccmp_p o2p 0 20f
 ccmp_n o2n 0 20f
 
