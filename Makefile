@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 ACCEL_G ?= -1.5
 
-.PHONY: all deps build unit signoff test loop clean
+.PHONY: all deps build unit signoff test loop crossed clean
 
 all: build
 
@@ -52,6 +52,10 @@ loop: deps build
 	sed '/^name = "loop"/,/^minutes/ s/^minutes = .*/minutes = 180/' signoff/dilate_loop.toml > build/loop.toml
 	signoff sim build/loop.toml loop --corner tt --samples 0 --at accel_g=$(ACCEL_G) --out build/loop
 	@cp build/loop/spec/loop/tt*/loop.png build/loop.png && echo "plot: build/loop.png"
+
+# each block's shortest bench at the crossed corners, outside CI; writes doc/crossed_corners.rst
+crossed: deps build
+	$(PYTHON) benches/crossed.py
 
 clean:
 	rm -rf build

@@ -271,6 +271,13 @@ The same run showed |VGS| of 3.45 V at ss_cold on the pull-up shifter's long lea
 vgp while its source is at vhv, so the shifter's own design runs had missed one device. The unstacked
 pull-down of fb_switch reached 3.646 V of |VDS|.
 
+Started from reset, integrator1 took longer than the 300-period run to reach the level that E needs
+at -1.5 g, and main_tt missed with a density of 0.230 against 0.307 while the mass swung out to
+16.7 nm. Each loop run now starts integrator1 at its static value with a charge pulse into its summing
+nodes in the first period after the clear. In the 300-period run at tt and -1.5 g (``signoff sim`` of
+the loop bench, schematic, before the stacked switches) the density came to 0.315 against 0.307, the
+swing margin to 0.332 V and the excursion to 0.77 nm.
+
 The project's goals on loop and power-up figures were never judged: signoff's goals read only the
 figures of [[spec]] rows, and it runs no bench that no row uses, so the power-up bench did not run at
 all. They are now [[spec]] rows of the project's own configuration.

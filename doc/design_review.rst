@@ -26,9 +26,8 @@ plan and the specification, with no simulation.
        window opens.
      - serious
      - Every loop run starts with the mass at x = 0 and zero velocity.
-     - loop bench (whole_loop, main_tt), which starts every run with the mass at x = 0. Exists; with
-       the integrators started from reset, main_tt at -1.5 g misses (mass out to 16.7 nm). The model's
-       window check is not built yet.
+     - loop bench (whole_loop, main_tt), which starts every run with the mass at x = 0 and
+       integrator1 at its static value (S2). Exists. The model's window check is not built yet.
    * - R3
      - Electronic feedback D with DC moves the mass off centre and the static density away from
        (1 + a/a_fb)/2.
@@ -190,7 +189,11 @@ plan and the specification, with no simulation.
        so a swing row can pass on a start-up transient.
      - serious
      - Start both integrators at their static values for the input, corner and codes.
-     - still open, see signoff/pending.
+     - loop and power benches: after the clear, a charge pulse into integrator1's summing nodes leaves
+       its output at (C_E/C_FR)·vdd·a/a_fb for that corner's a_fb and the C_FB code; integrator2 starts
+       at zero. The loop bench prints how far each integrator moves over its first ten periods. At tt
+       and -1.5 g integrator1 moved 23 mV and integrator2 2 mV (``signoff sim`` of the loop bench, 300
+       periods, schematic, before the stacked switches). Exists.
    * - S3
      - The 2 ns non-overlap between iso and the pull-up is made before separate level shifters, whose
        delays can differ by several ns at ss_cold, so vhv can reach a 1.2 V summing node.
