@@ -94,6 +94,23 @@ def fbpath_devices(models=("sg13_hv_nmos", "sg13_hv_pmos")):
     return netlist.find_devices(subcircuits, "fbpath", "", set(models))
 
 
+def pulse_windows(bits, period, tick):
+    """Window starts of each bit's periods, leaving out the first and last period of the record."""
+    if len(bits) < 3 or any(bit not in (0, 1) for bit in bits):
+        raise measure.MeasureError(f"feedback-path bits {bits} need three periods of 0 or 1")
+    starts = {0: [], 1: []}
+    for index, bit in enumerate(bits[1:-1], 1):
+        starts[bit].append(index * period + tick)
+    return starts
+
+
+def electrodes(bit):
+    """(pulsed, other) stator of a held bit: 1 pulls the mass towards stator_n."""
+    if bit not in (0, 1):
+        raise measure.MeasureError(f"bit {bit!r} is neither 0 nor 1")
+    return ("n", "p") if bit else ("p", "n")
+
+
 def feedback_path(env, folder):
     """a_fb, HV device stress, shifter delays, stator settling, precharge and rail kicks of the feedback path."""
     template = (ROOT / "benches" / "fbpath.sp").read_text()
@@ -129,13 +146,12 @@ def feedback_path(env, folder):
 
     # mean force over the four middle periods
     driven = {side: [value - rotor for value, rotor in zip(table[f"stator_{side}"], table["rotor"])] for side in "pn"}
-    starts = {0: [], 1: []}
-    for index, bit in enumerate(FBPATH_BITS[1:-1], 1):
-        starts[bit].append(index * period + tick)
+    starts = pulse_windows(FBPATH_BITS, period, tick)
     values = []
-    for bit, side in ((1, ("n", "p")), (0, ("p", "n"))):
+    for bit in (1, 0):
         if starts[bit]:
-            value = measure.feedback_acceleration(times, driven[side[0]], driven[side[1]], period, starts[bit], **SENSOR)
+            pulsed, other = electrodes(bit)
+            value = measure.feedback_acceleration(times, driven[pulsed], driven[other], period, starts[bit], **SENSOR)
             values.append((value, len(starts[bit])))
     figures["a_fb_g"] = sum(value * count for value, count in values) / sum(count for _, count in values)
 

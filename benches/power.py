@@ -12,25 +12,31 @@ CYCLES = 12
 FROM_CYCLE = 4
 
 
+def rail_power(path, vdd, vhv):
+    """Mean core and feedback-rail power over periods FROM_CYCLE to CYCLES - 1 of a record of rst and both supplies."""
+    table = measure.read_singlescale(path, ["rst", "core", "feedback"])
+    edges = measure.rising_edges(table["x"], table["rst"], vdd / 2)
+    if len(edges) < CYCLES:
+        raise measure.MeasureError(f"{len(edges)} periods in the record, {CYCLES} needed")
+    start, stop = edges[FROM_CYCLE], edges[CYCLES - 1]
+    core = measure.mean_power(table["x"], {"vdd": (vdd, table["core"])}, start, stop)
+    feedback = measure.mean_power(table["x"], {"vhv": (vhv, table["feedback"])}, start, stop)
+    return core, feedback
+
+
 def main():
     env = loop.environment()
     folder = env["dir"]
-    period = 1e-6 / env["fs_mhz"]
     saved = ["v(rst)", "i(vsupply)", "i(vhigh)"]
 
     # the static start needs this corner's feedback force
-    a_fb, cpu_fbpath = loop.feedback_path(env, folder)
+    path_figures, _, cpu_fbpath = loop.feedback_path(env, folder)
+    a_fb = path_figures["a_fb_g"]
     start_v1 = loop.static_start(env, a_fb)
     deck = loop.loop_deck(env, CYCLES, saved, sequencer="cells", start_v1=start_v1)
     deck = deck.replace("wrdata loop.txt", "wrdata power.txt")
     cpu = loop.run_spice(deck, folder, "power") - cpu_fbpath
-    table = measure.read_singlescale(folder / "power.txt", ["rst", "core", "feedback"])
-    edges = measure.rising_edges(table["x"], table["rst"], env["vdd"] / 2)
-    if len(edges) < CYCLES:
-        raise measure.MeasureError(f"{len(edges)} periods in the record, {CYCLES} needed")
-    start, stop = edges[FROM_CYCLE], edges[CYCLES - 1]
-    core = measure.mean_power(table["x"], {"vdd": (env["vdd"], table["core"])}, start, stop)
-    feedback = measure.mean_power(table["x"], {"vhv": (env["vhv"], table["feedback"])}, start, stop)
+    core, feedback = rail_power(folder / "power.txt", env["vdd"], env["vhv"])
     print(f"core_mw = {core * 1e3:.4g}")
     print(f"feedback_mw = {feedback * 1e3:.4g}")
     print(f"total_mw = {(core + feedback) * 1e3:.4g}")

@@ -27,3 +27,23 @@ def test_feedback_path_deck_lists_the_same_switches():
     assert devices["xfbp.xup1"] == ("xfbp.pu", "upb_p", "vhv")
     assert devices["xfbn.xdn1"] == ("xfbn.pd", "dnn_g", "vss")
     assert len([name for name in devices if name.startswith(("xfbp.", "xfbn."))]) == 12
+
+
+def test_pulse_windows_skip_the_ends_and_sort_by_bit():
+    starts = loop.pulse_windows([1, 1, 0, 0, 1, 0], 500e-9, 31.25e-9)
+    assert starts[1] == pytest.approx([531.25e-9, 2031.25e-9])
+    assert starts[0] == pytest.approx([1031.25e-9, 1531.25e-9])
+
+
+@pytest.mark.parametrize("bits", [[1, 0], [1, 2, 0], []])
+def test_pulse_windows_reject_bad_records(bits):
+    with pytest.raises(loop.measure.MeasureError):
+        loop.pulse_windows(bits, 500e-9, 31.25e-9)
+
+
+def test_electrode_follows_the_logic():
+    # the logic fires up_n for a held 1 and up_p for a held 0
+    assert loop.electrodes(1) == ("n", "p")
+    assert loop.electrodes(0) == ("p", "n")
+    with pytest.raises(loop.measure.MeasureError):
+        loop.electrodes(2)
