@@ -31,10 +31,11 @@ xmq_nb q qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.
 xmq_pa q_x ip vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ series pullup
 xmq_pb q qb q_x vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ series pullup
 
-* wire loads; 1 ff on the internal nodes stopped a loop run with timestep too small at a decision
+* wire loads; with 1 ff on the internal nodes, and none on the latch's series nodes, loop runs
+* stopped with timestep too small as cmp rose
 xc_inp inp vss cparasitic c=5f
 xc_inn inn vss cparasitic c=5f
-xc_tail tail vss cparasitic c=5f
+xc_tail tail vss cparasitic c=10f
 xc_xm xm vss cparasitic c=5f
 xc_xp xp vss cparasitic c=5f
 xc_outm outm vss cparasitic c=5f
@@ -43,4 +44,6 @@ xc_im im vss cparasitic c=5f
 xc_ip ip vss cparasitic c=5f
 xc_q q vss cparasitic c=10f
 xc_qb qb vss cparasitic c=5f
+xc_q_x q_x vss cparasitic c=2f
+xc_qb_x qb_x vss cparasitic c=2f
 .ends comparator

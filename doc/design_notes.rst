@@ -266,6 +266,10 @@ mended (above), the tt run at +1 g stopped again at half tick 28 of period 46 (2
 without the hysteresis, in design runs of the loop deck that the sign-off command wrote. The
 comparator's internal nodes carried 1 fF of wire load each; with 5 fF, closer to the wiring of a
 10 um input pair and its latch, the same deck ran past that point, so the comparator now has 5 fF there.
+After the stacked switches were merged, the tt run at -1.5 g stopped the same way at 53.95 us, 1.8 ns
+after a rising edge of cmp. With 10 fF on the StrongARM's tail and 2 fF on each of the SR latch's
+series nodes, which had no wire load at all, that deck ran past the point (design runs of the deck that
+the sign-off command wrote, edited by hand).
 
 The same run showed |VGS| of 3.45 V at ss_cold on the pull-up shifter's long leaker, whose gate sits on
 vgp while its source is at vhv, so the shifter's own design runs had missed one device. The unstacked

@@ -111,7 +111,33 @@ to 78 us, each past the instant where it had stopped (design runs of the sign-of
 hand). At ff_cold, reltol 1e-3 with trtol 20, and reltol 2e-3 with trtol 7, also ran through 18 us,
 at 2713 and 2969 iterations a period.
 
-The comparison of these settings with a 300-period reference run at reltol 1e-3 and trtol 7, which
-must agree in density within 0.005, has not been made: the reference runs with the event-driven
-clock stopped with "timestep too small" before the end, and none was run with the analog clock.
+Reference run
+-------------
 
+The settings were compared with a reference run, 300 periods at tt and -1.5 g from the static start,
+with the loop deck that ``signoff sim build/loop.toml loop --corner tt --at accel_g=-1.5`` wrote for
+the tree that became commit 3e4bb82, before its comparator wire loads rose to 5 fF (schematic, before
+the stacked switches), run once as written and once edited by hand
+to reltol 1e-3 and trtol 7 with everything else the same. Both ran to the end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - density, last 200 periods
+     - Newton iterations
+     - accepted points
+     - rejected points
+   * - reltol 2e-3, trtol 20, rshunt 1e12 (the bench)
+     - 0.315
+     - 631881
+     - 190561
+     - 15189
+   * - reltol 1e-3, trtol 7, rshunt 1e12 (reference)
+     - 0.315
+     - 1088369
+     - 284271
+     - 59181
+
+The densities agree exactly, inside the 0.005 that the settings must hold, although 20 of the 300 bits
+differ one by one, the first in period 22. The reference took 1.7 times the iterations.
