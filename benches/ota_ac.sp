@@ -24,7 +24,7 @@ izn 0 xn dc 0 ac {-id/2+ic/2}
 
 * front end, reset and cds load
 .subckt fe_cds vdd vhv p1 p1b p2 p2b ib vcmfe vd=0 id=0 ic=0 fc=0
-xo sump sumn xp xn vcmfe ib p1 p1b p2 p2b 0 vdd 0 ota units=14 comp=0
+xo sump sumn xp xn vcmfe ib p1 p1b p2 p2b 0 vdd 0 ota_fe units=14 comp=0
 xprobe xp xn yp yn probe_out vd={vd} id={id} ic={ic}
 xcm xp xn vcmfe xo.vcmb xo.ctrl cm_servo fc={fc}
 xrstnp yp vdd sumn 0 sg13_lv_nmos w=10u l=0.13u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -39,7 +39,7 @@ csamn yn 0 4p
 
 * front end, integration at the largest c_int
 .subckt fe_int vdd vhv p1 p1b p2 p2b ib vcmfe vd=0 id=0 ic=0 fc=0
-xo sump sumn xp xn vcmfe ib p1 p1b p2 p2b 0 vdd 0 ota units=14 comp=0
+xo sump sumn xp xn vcmfe ib p1 p1b p2 p2b 0 vdd 0 ota_fe units=14 comp=0
 xprobe xp xn yp yn probe_out vd={vd} id={id} ic={ic}
 xcm xp xn vcmfe xo.vcmb xo.ctrl cm_servo fc={fc}
 xsv xp xn sump sumn vcmfe sum_servo
@@ -67,7 +67,7 @@ cloadn yn 0 {cload}
 
 * open-loop gain, inputs held at dc by the servo
 .subckt gain vdd vhv p1 p1b p2 p2b ib vcmfe cmref units=14 comp=0 cload=4p
-xo sump sumn xp xn cmref ib p1 p1b p2 p2b 0 vdd 0 ota units={units} comp={comp}
+xo sump sumn xp xn cmref ib p1 p1b p2 p2b 0 vdd 0 ota_fe units={units} comp={comp}
 xcm xp xn cmref xo.vcmb xo.ctrl cm_servo
 xsv xp xn sump sumn vcmfe sum_servo
 cacp sump acp 1
@@ -77,6 +77,18 @@ vacn acn 0 dc 0 ac -0.5
 cloadp xp 0 {cload}
 cloadn xn 0 {cload}
 .ends gain
+
+.subckt gain_int vdd vhv p1 p1b p2 p2b ib vcmfe cmref units=14 comp=0 cload=4p
+xo sump sumn xp xn cmref ib p1 p1b p2 p2b 0 vdd 0 ota units={units} comp={comp}
+xcm xp xn cmref xo.vcmb xo.ctrl cm_servo
+xsv xp xn sump sumn vcmfe sum_servo
+cacp sump acp 1
+cacn sumn acn 1
+vacp acp 0 dc 0 ac 0.5
+vacn acn 0 dc 0 ac -0.5
+cloadp xp 0 {cload}
+cloadn xn 0 {cload}
+.ends gain_int
 
 * one bias cell per set of copies
 iref1 vdd ibias1 10u
@@ -128,8 +140,8 @@ xfi2h vdd vhv p1 p1b p2 p2b ibi28 vcmfe8 vcmint8 integ fc=1 units=3 comp=100 cin
 
 * open-loop gain of each instance
 xgfe vdd vhv p1 p1b p2 p2b ibfe9 vcmfe9 vcmfe9 gain units=14 comp=0 cload=4p
-xgi1 vdd vhv p1 p1b p2 p2b ibi19 vcmfe9 vcmint9 gain units=8 comp=100 cload=0.17p
-xgi2 vdd vhv p1 p1b p2 p2b ibi29 vcmfe9 vcmint9 gain units=3 comp=100 cload=0.04p
+xgi1 vdd vhv p1 p1b p2 p2b ibi19 vcmfe9 vcmint9 gain_int units=8 comp=100 cload=0.17p
+xgi2 vdd vhv p1 p1b p2 p2b ibi29 vcmfe9 vcmint9 gain_int units=3 comp=100 cload=0.04p
 
 .option rshunt=1e12
 

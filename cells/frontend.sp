@@ -3,7 +3,7 @@
 + clrc vcm_fe ib cm1 cm1b cm2 cm2b vdd vss
 
 * charge amplifier, outputs named by the summing node they feed back to
-xota sum_p sum_n fe_n fe_p vcm_fe ib cm1 cm1b cm2 cm2b clrc vdd vss ota units=14 comp=0
+xota sum_p sum_n fe_n fe_p vcm_fe ib cm1 cm1b cm2 cm2b clrc vdd vss ota_fe units=14 comp=0
 
 * reference pair, matched to the 7 pF rest capacitance
 xcrefp sum_p excb cap_cmim w=68.26u l=68.26u $ 7.0 pF

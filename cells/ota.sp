@@ -1,37 +1,40 @@
-* units: 50 ua of supply current each (front end 14, integrator1 8, integrator2 3)
-* comp: output load per side in fF per unit (front end 0, integrators 100)
+* units: 50 ua of supply current each (integrator1 8, integrator2 3)
+* comp: output load per side in fF per unit
 * ib: the bias cell sinks 1 ua per unit from the ib diode
-.subckt ota inp inn outp outn cmref ib p1 p1b p2 p2b clr vdd vss units=14 comp=0
+.subckt ota inp inn outp outn cmref ib p1 p1b p2 p2b clr vdd vss units=8 comp=100
 
 * pmos bias diode
-xmib ib ib vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m={units} as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 ua per unit at 0.5 ua/um
+xmib ib ib vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m={units} as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 ua per unit
 
 * tail and input pair
-xmtail tail ib vdd vdd sg13_lv_pmos w=12u l=0.5u ng=1 m={4*units} as=4.08p ad=4.08p ps=24.68u pd=24.68u $ 24 ua per unit, weak inversion for headroom
-xmin1 foldn inp tail tail sg13_lv_pmos w=10u l=0.5u ng=1 m={2*units} as=3.4p ad=3.4p ps=20.68u pd=20.68u $ gm/id about 19, bulk on tail
+xmtail tail ib vdd vdd sg13_lv_pmos w=12u l=1u ng=1 m={4*units} as=4.08p ad=4.08p ps=24.68u pd=24.68u $ 24 ua per unit
+xmin1 foldn inp tail tail sg13_lv_pmos w=10u l=0.5u ng=1 m={2*units} as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmin2 foldp inn tail tail sg13_lv_pmos w=10u l=0.5u ng=1 m={2*units} as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * folding sinks, gates on the cmfb node
-xmsinkn foldn ctrl vss vss sg13_lv_nmos w=5.5u l=0.5u ng=1 m={2*units} as=1.87p ad=1.87p ps=11.68u pd=11.68u $ 22 ua per unit at 2 ua/um
-xmsinkp foldp ctrl vss vss sg13_lv_nmos w=5.5u l=0.5u ng=1 m={2*units} as=1.87p ad=1.87p ps=11.68u pd=11.68u
+xmsinkn foldn ctrl vss vss sg13_lv_nmos w=11u l=1u ng=1 m={2*units} as=3.74p ad=3.74p ps=22.68u pd=22.68u $ 22 ua per unit
+xmsinkp foldp ctrl vss vss sg13_lv_nmos w=11u l=1u ng=1 m={2*units} as=3.74p ad=3.74p ps=22.68u pd=22.68u
 
-* nmos cascodes
-xmcasn outn vnc foldn vss sg13_lv_nmos w=5u l=0.5u ng=1 m={2*units} as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 10 ua per unit, weak inversion
-xmcasp outp vnc foldp vss sg13_lv_nmos w=5u l=0.5u ng=1 m={2*units} as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* nmos cascodes, each regulated by a common-source booster that holds its folding
+* node near the booster's vgs and multiplies its output resistance by the booster's gain
+xmcasn outn gn foldn vss sg13_lv_nmos w=10u l=0.5u ng=1 m={2*units} as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmcasp outp gp foldp vss sg13_lv_nmos w=10u l=0.5u ng=1 m={2*units} as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmbstn gn foldn vss vss sg13_lv_nmos w=10u l=1u ng=1 m={units} as=3.4p ad=3.4p ps=20.68u pd=20.68u $ weak inversion at 1 ua per unit
+xmbstp gp foldp vss vss sg13_lv_nmos w=10u l=1u ng=1 m={units} as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmldn gn ib vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m={units} as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmldp gp ib vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m={units} as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * pmos sources and cascodes
-xmtopn topn ib vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 m={2*units} as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 10 ua per unit, density of the ib diode
-xmtopp topp ib vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 m={2*units} as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmtopn topn ib vdd vdd sg13_lv_pmos w=10u l=1u ng=1 m={2*units} as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 10 ua per unit
+xmtopp topp ib vdd vdd sg13_lv_pmos w=10u l=1u ng=1 m={2*units} as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmpcn outn vpc topn vdd sg13_lv_pmos w=10u l=0.5u ng=1 m={2*units} as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmpcp outp vpc topp vdd sg13_lv_pmos w=10u l=0.5u ng=1 m={2*units} as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * sink and cascode biases
-xmbsink vcmb ib vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m={units} as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmdsink vcmb vcmb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m={units} as=0.17p ad=0.17p ps=1.68u pd=1.68u $ sink density, cmfb reference level
-xmbnc vnc ib vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m={units} as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmdnc vnc vnc vss vss sg13_lv_nmos w=0.5u l=4u ng=1 m={units} as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long diode, folding nodes near 0.17 v
-xmdpc vpc vpc vdd vdd sg13_lv_pmos w=1u l=3u ng=1 m={units} as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long diode, pmos sources near 0.2 v
-xmbpc vpc vcmb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m={units} as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmbsink vcmb ib vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m={units} as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmdsink vcmb vcmb vss vss sg13_lv_nmos w=1u l=1u ng=1 m={units} as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sink density, cmfb reference level
+xmdpc vpc vpc vdd vdd sg13_lv_pmos w=1u l=6u ng=1 m={units} as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long diode, about 0.3 v across the pmos sources
+xmbpc vpc vcmb vss vss sg13_lv_nmos w=1u l=1u ng=1 m={units} as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * cmfb sense caps
 xccp ctrl outp cap_cmim w=4u l={units*2.5u} $ 15 ff per unit
@@ -57,12 +60,8 @@ xmc1n outn p2 botsn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p p
 xmc2n outn p2b botsn vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmc3n ctrl p2 topsn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* clear: cascodes off, outputs to cmref and the control node to the sink bias, so the
-* cmfb capacitors hold their settled charge from the first period after reset
-xmkip clrb clr vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmkin clrb clr vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmknc vnc clr vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmkpc vpc clrb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* clear: outputs to cmref and the control node to the sink bias, so the cmfb
+* capacitors hold their settled charge from the first period after reset
 xmkp outp clr cmref vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmkn outn clr cmref vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmkc ctrl clr vcmb vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -82,7 +81,8 @@ xwoutp outp vss cparasitic c={units*1.5f}
 xwctrl ctrl vss cparasitic c=5f
 xwib ib vss cparasitic c=5f
 xwvcmb vcmb vss cparasitic c=5f
-xwvnc vnc vss cparasitic c=5f
+xwgn gn vss cparasitic c=5f
+xwgp gp vss cparasitic c=5f
 xwvpc vpc vss cparasitic c=5f
 xwsp topsp vss cparasitic c=2f
 xwsn topsn vss cparasitic c=2f
