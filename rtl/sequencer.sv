@@ -2,7 +2,7 @@
 
 module sequencer (
     input  logic [14:0] in_vec,
-    output logic [48:0] out_vec
+    output logic [50:0] out_vec
 );
 
   localparam int TICKS = 16;
@@ -38,7 +38,7 @@ module sequencer (
   assign odd_half = {1'b0, tick, 1'b1};
 
   // registers on the rising edge set the even half ticks
-  logic clr, decided, held_bit;
+  logic clr, decided, held_bit, chop;
   logic rst_e, cm2_e, cds_r_e, cds_s_e, int_r_e, cmp_e, iso_e, up_p_e, up_n_e, dn_e;
 
   // a pulse is requested only for a decided bit with the loop closed
@@ -54,6 +54,7 @@ module sequencer (
       clr      <= 1'b1;
       decided  <= 1'b0;
       held_bit <= 1'b0;
+      chop     <= 1'b0;
       rst_e    <= 1'b0;
       cm2_e    <= 1'b1;
       cds_r_e  <= 1'b1;
@@ -73,6 +74,10 @@ module sequencer (
         decided  <= 1'b1;
         held_bit <= decision;
       end
+
+      // integrator1's chopper turns over once a period at half tick 28, with cmp,
+      // after integrator2 has let go of its output and before the bit moves c_fb1
+      if (next_tick == 4'd14) chop <= ~chop;
 
       rst_e   <= window(even_half, 6'd0, 6'd4);
       cm2_e   <= window(even_half, 6'd4, HALVES);
@@ -130,6 +135,7 @@ module sequencer (
   assign dn_n  = dn_e & dn_n_o;
 
   assign out_vec = {
+    ~chop, chop,
     ~cfb, cfb, ~cint, cint,
     held_bit, ~held_bit, held_bit,
     ~dn_n, dn_n, ~dn_p, dn_p, ~up_n, up_n, ~up_p, up_p,

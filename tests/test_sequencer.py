@@ -28,7 +28,9 @@ FIXED = {
     "iso": range(2, 16),
 }
 COMPLEMENTS = [("cm1", "cm1b"), ("cm2", "cm2b"), ("int_s", "int_sb"), ("int_r", "int_rb"), ("iso", "isob"),
-               ("up_p", "up_pb"), ("up_n", "up_nb"), ("dn_p", "dn_pb"), ("dn_n", "dn_nb"), ("bitd", "bitdb")]
+               ("up_p", "up_pb"), ("up_n", "up_nb"), ("dn_p", "dn_pb"), ("dn_n", "dn_nb"), ("bitd", "bitdb"),
+               ("chop", "chopb")]
+CHOP_HALF = 28
 
 
 def simulate(tmp_path, fb_en=1, bench=None):
@@ -108,6 +110,27 @@ def test_codes_pass_with_complements(tmp_path):
     assert code == 0b0101100
     assert sum(waves[f"cfb{index}_q"][-1] << index for index in range(pins.CFB_BITS)) == 0b1010
     assert all(waves[f"cint{index}b"][-1] != waves[f"cint{index}_q"][-1] for index in range(pins.CINT_BITS))
+
+
+def test_chop_turns_over_once_a_period_at_its_half_tick(tmp_path):
+    waves = simulate(tmp_path)
+    chop = waves["chop"]
+    turns = [index for index in range(1, len(chop)) if chop[index] != chop[index - 1]]
+    assert turns == [period * HALVES + CHOP_HALF for period in range(PERIODS)]
+    assert chop[0] == 0
+
+
+def test_chop_turns_while_integrator1_is_quiet(tmp_path):
+    waves = simulate(tmp_path)
+    chop = waves["chop"]
+    for index in range(1, len(chop)):
+        if chop[index] == chop[index - 1]:
+            continue
+        # integrator1 takes charge while cds_s is high and when the held bit moves c_fb1,
+        # and integrator2 samples its output while int_s is high
+        for name in ("cds_s", "int_s"):
+            assert waves[name][index] == 0 and waves[name][index - 1] == 0, name
+        assert waves["bitd"][index] == waves["bitd"][index - 1]
 
 
 def test_broken_bench_fails(tmp_path):
