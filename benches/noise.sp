@@ -11,7 +11,8 @@ vhigh vhv 0 {vhv}
 ibench vdd ibias 10u
 xbias ibias ib_fe ib_i1 ib_i2 vcm_fe vcm_int vgn vgp vdd 0 vhv bias
 
-* sense phase held: iso on, rst off, sampling plates on the reference (cds_on 0) or on the integrators (1)
+* sense phase held: iso on, rst off, chopper straight, sampling plates on the reference (cds_on 0)
+* or on the integrators (1)
 vlow low 0 0
 vhigh_logic high 0 {vdd}
 vcdss cds_s 0 {vdd*cds_on}
@@ -38,7 +39,7 @@ vgain gain 0 {2*168f*vdd/cint_real}
 xfe sum_p sum_n fe_p fe_n s1p s1n s2p s2n excb low cds_s cds_r
 + cint0 cint1 cint2 cint3 cint4 cint5 cint6 cint0b cint1b cint2b cint3b cint4b cint5b cint6b
 + low vcm_fe ib_fe low high high low vdd 0 frontend
-xint1 s1p s1n o1p o1n low high low vcm_fe vcm_int ib_i1 low high high low vdd 0 integrator1
+xint1 s1p s1n o1p o1n low high high low low vcm_fe vcm_int ib_i1 low high high low vdd 0 integrator1
 xint2 s2p s2n o1p o1n o2p o2n low high low high high low high high high high low low low low
 + low vcm_fe vcm_int ib_i2 low high high low vdd 0 integrator2
 xexc low rotor excb vdd 0 excitation
@@ -64,19 +65,41 @@ cpn stator_n 0 2p
 
 * voltage across the integrator1 sampling capacitors, the charge that integrator1 takes
 bprobe probe 0 v=v(fe_p)-v(xfe.r1p)-v(fe_n)+v(xfe.r1n)
+bprobe2 probe2 0 v=v(fe_p)-v(xfe.r2p)-v(fe_n)+v(xfe.r2n)
+
+* differential test current into integrator1's summing nodes, for its ota's gain in the cell
+itestp 0 s1p dc 0 ac 0.5
+itestn 0 s1n dc 0 ac -0.5
 
 .control
 op
 let fe_gain_mv_per_g = 1000 * v(gain)
 echo "fe_gain_mv_per_g = $&fe_gain_mv_per_g"
-noise v(probe) vnref dec 10 1k 20g
+
+* reset sample: the front end alone, its sampling plates on the reference
+noise v(probe) vnref dec 10 1 20g
 setplot noise1
 wrdata noise_reset.txt onoise_spectrum
+
+* sensed samples, plates on the integrators' summing nodes, whose own voltage is each ota's input noise
 alterparam cds_on = 1
 reset
 op
-noise v(probe) vnref dec 10 1k 20g
+noise v(probe) vnref dec 10 1 20g
 setplot noise3
 wrdata noise_sensed.txt onoise_spectrum
+noise v(probe2) vnref dec 10 1 20g
+setplot noise5
+wrdata noise_sensed2.txt onoise_spectrum
+noise v(s1p,s1n) vnref dec 10 1 20g
+setplot noise7
+wrdata noise_int1.txt onoise_spectrum
+noise v(s2p,s2n) vnref dec 10 1 20g
+setplot noise9
+wrdata noise_int2.txt onoise_spectrum
+
+ac lin 1 1 1
+let int1_ota_gain = mag((v(o1p)-v(o1n))/(v(s1p)-v(s1n)))
+echo "int1_ota_gain = $&int1_ota_gain"
 .endc
 .end
