@@ -65,6 +65,20 @@ cloadp yp 0 {cload}
 cloadn yn 0 {cload}
 .ends integ
 
+* integrator1, its choppers held straight
+.subckt integ_chopped vdd vhv p1 p1b p2 p2b ib vcmfe vcmint vd=0 id=0 ic=0 fc=0 cint=6.7p csum=2.3p cload=0.17p
+xo sump sumn xp xn vcmint ib p1 p1b p2 p2b 0 vdd 0 vdd 0 ota_chopped units=8 comp=100
+xprobe xp xn yp yn probe_out vd={vd} id={id} ic={ic}
+xcm xp xn vcmint xo.vcmb xo.ctrl cm_servo fc={fc}
+xsv xp xn sump sumn vcmfe sum_servo
+cintp yp sumn {cint}
+cintn yn sump {cint}
+csump sump 0 {csum}
+csumn sumn 0 {csum}
+cloadp yp 0 {cload}
+cloadn yn 0 {cload}
+.ends integ_chopped
+
 * open-loop gain, inputs held at dc by the servo
 .subckt gain vdd vhv p1 p1b p2 p2b ib vcmfe cmref units=14 comp=0 cload=4p
 xo sump sumn xp xn cmref ib p1 p1b p2 p2b 0 vdd 0 ota_fe units={units} comp={comp}
@@ -89,6 +103,18 @@ vacn acn 0 dc 0 ac -0.5
 cloadp xp 0 {cload}
 cloadn xn 0 {cload}
 .ends gain_int
+
+.subckt gain_chopped vdd vhv p1 p1b p2 p2b ib vcmfe cmref units=14 comp=0 cload=4p
+xo sump sumn xp xn cmref ib p1 p1b p2 p2b 0 vdd 0 vdd 0 ota_chopped units={units} comp={comp}
+xcm xp xn cmref xo.vcmb xo.ctrl cm_servo
+xsv xp xn sump sumn vcmfe sum_servo
+cacp sump acp 1
+cacn sumn acn 1
+vacp acp 0 dc 0 ac 0.5
+vacn acn 0 dc 0 ac -0.5
+cloadp xp 0 {cload}
+cloadn xn 0 {cload}
+.ends gain_chopped
 
 * one bias cell per set of copies
 iref1 vdd ibias1 10u
@@ -120,15 +146,15 @@ xiint vdd vhv p1 p1b p2 p2b ibfe6 vcmfe6 fe_int id=1
 xcint vdd vhv p1 p1b p2 p2b ibfe7 vcmfe7 fe_int ic=1
 xfint vdd vhv p1 p1b p2 p2b ibfe8 vcmfe8 fe_int fc=1
 
-* integrator copies with their summing-node load, and holding
-xvi1a vdd vhv p1 p1b p2 p2b ibi11 vcmfe1 vcmint1 integ vd=1 units=8 comp=100 cint=6.7p csum=2.3p cload=0.17p
-xii1a vdd vhv p1 p1b p2 p2b ibi12 vcmfe2 vcmint2 integ id=1 units=8 comp=100 cint=6.7p csum=2.3p cload=0.17p
-xci1a vdd vhv p1 p1b p2 p2b ibi13 vcmfe3 vcmint3 integ ic=1 units=8 comp=100 cint=6.7p csum=2.3p cload=0.17p
-xfi1a vdd vhv p1 p1b p2 p2b ibi14 vcmfe4 vcmint4 integ fc=1 units=8 comp=100 cint=6.7p csum=2.3p cload=0.17p
-xvi1h vdd vhv p1 p1b p2 p2b ibi15 vcmfe5 vcmint5 integ vd=1 units=8 comp=100 cint=6.7p csum=0.32p cload=0.17p
-xii1h vdd vhv p1 p1b p2 p2b ibi16 vcmfe6 vcmint6 integ id=1 units=8 comp=100 cint=6.7p csum=0.32p cload=0.17p
-xci1h vdd vhv p1 p1b p2 p2b ibi17 vcmfe7 vcmint7 integ ic=1 units=8 comp=100 cint=6.7p csum=0.32p cload=0.17p
-xfi1h vdd vhv p1 p1b p2 p2b ibi18 vcmfe8 vcmint8 integ fc=1 units=8 comp=100 cint=6.7p csum=0.32p cload=0.17p
+* integrator copies with their summing-node load, and holding; integrator1 with its choppers
+xvi1a vdd vhv p1 p1b p2 p2b ibi11 vcmfe1 vcmint1 integ_chopped vd=1 cint=6.7p csum=2.3p cload=0.17p
+xii1a vdd vhv p1 p1b p2 p2b ibi12 vcmfe2 vcmint2 integ_chopped id=1 cint=6.7p csum=2.3p cload=0.17p
+xci1a vdd vhv p1 p1b p2 p2b ibi13 vcmfe3 vcmint3 integ_chopped ic=1 cint=6.7p csum=2.3p cload=0.17p
+xfi1a vdd vhv p1 p1b p2 p2b ibi14 vcmfe4 vcmint4 integ_chopped fc=1 cint=6.7p csum=2.3p cload=0.17p
+xvi1h vdd vhv p1 p1b p2 p2b ibi15 vcmfe5 vcmint5 integ_chopped vd=1 cint=6.7p csum=0.32p cload=0.17p
+xii1h vdd vhv p1 p1b p2 p2b ibi16 vcmfe6 vcmint6 integ_chopped id=1 cint=6.7p csum=0.32p cload=0.17p
+xci1h vdd vhv p1 p1b p2 p2b ibi17 vcmfe7 vcmint7 integ_chopped ic=1 cint=6.7p csum=0.32p cload=0.17p
+xfi1h vdd vhv p1 p1b p2 p2b ibi18 vcmfe8 vcmint8 integ_chopped fc=1 cint=6.7p csum=0.32p cload=0.17p
 xvi2a vdd vhv p1 p1b p2 p2b ibi21 vcmfe1 vcmint1 integ vd=1 units=3 comp=100 cint=0.5p csum=2.13p cload=0.04p
 xii2a vdd vhv p1 p1b p2 p2b ibi22 vcmfe2 vcmint2 integ id=1 units=3 comp=100 cint=0.5p csum=2.13p cload=0.04p
 xci2a vdd vhv p1 p1b p2 p2b ibi23 vcmfe3 vcmint3 integ ic=1 units=3 comp=100 cint=0.5p csum=2.13p cload=0.04p
@@ -140,7 +166,7 @@ xfi2h vdd vhv p1 p1b p2 p2b ibi28 vcmfe8 vcmint8 integ fc=1 units=3 comp=100 cin
 
 * open-loop gain of each instance
 xgfe vdd vhv p1 p1b p2 p2b ibfe9 vcmfe9 vcmfe9 gain units=14 comp=0 cload=4p
-xgi1 vdd vhv p1 p1b p2 p2b ibi19 vcmfe9 vcmint9 gain_int units=8 comp=100 cload=0.17p
+xgi1 vdd vhv p1 p1b p2 p2b ibi19 vcmfe9 vcmint9 gain_chopped units=8 comp=100 cload=0.17p
 xgi2 vdd vhv p1 p1b p2 p2b ibi29 vcmfe9 vcmint9 gain_int units=3 comp=100 cload=0.04p
 
 .option rshunt=1e12

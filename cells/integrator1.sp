@@ -1,24 +1,7 @@
 .subckt integrator1 s1p s1n o1p o1n bitd bitdb chop chopb clrc vcm_fe vcm_int ib cm1 cm1b cm2 cm2b vdd vss
 
-* ota between choppers, which swap its inputs and outputs on chop and chopb together, so
-* that its offset and flicker noise move to f_s/2; outputs named by the node they reach unswapped
-xota ap an bn bp vcm_int ib cm1 cm1b cm2 cm2b clrc vdd vss ota units=8 comp=100
-
-* input chopper, summing nodes near vcm_fe
-xhip s1p chop ap vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ well above the ota's input pole
-xhin s1n chop an vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xhxp s1p chopb an vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xhxn s1n chopb ap vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-* output chopper, transmission gates for the swing around vcm_int
-xhop bp chop o1p vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xhopp bp chopb o1p vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xhon bn chop o1n vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xhonp bn chopb o1n vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xhxop bp chopb o1n vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xhxopp bp chop o1n vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xhxon bn chopb o1p vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xhxonp bn chop o1p vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* outputs named by the summing node they feed back to
+xota s1p s1n o1n o1p vcm_int ib cm1 cm1b cm2 cm2b clrc chop chopb vdd vss ota_chopped units=8 comp=100
 
 * a = c_in1 / c_int1 = 0.3 with the 2 pF sampling capacitor
 xcip o1p s1p cap_cmim w=66.78u l=66.78u $ 6.7 pF
@@ -38,10 +21,6 @@ xcln s1n clrc vcm_fe vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd
 xclo o1p clrc o1n vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * wire loads
-xwap ap vss cparasitic c=10f
-xwan an vss cparasitic c=10f
-xwbp bp vss cparasitic c=10f
-xwbn bn vss cparasitic c=10f
 xwsp s1p vss cparasitic c=20f
 xwsn s1n vss cparasitic c=20f
 xwop o1p vss cparasitic c=20f
