@@ -53,7 +53,7 @@ csamn yn 0 4p
 
 * integrator, c_int across, csum and cload to ground
 .subckt integ vdd vhv p1 p1b p2 p2b ib vcmfe vcmint vd=0 id=0 ic=0 fc=0 units=8 comp=100 cint=6.7p csum=2.3p cload=0.17p
-xo sump sumn xp xn vcmint ib p1 p1b p2 p2b 0 vdd 0 ota units={units} comp={comp}
+xo sump sumn xp xn vcmint ib p1 p1b p2 p2b 0 vdd vdd 0 ota units={units} comp={comp}
 xprobe xp xn yp yn probe_out vd={vd} id={id} ic={ic}
 xcm xp xn vcmint xo.vcmb xo.ctrl cm_servo fc={fc}
 xsv xp xn sump sumn vcmfe sum_servo
@@ -67,7 +67,7 @@ cloadn yn 0 {cload}
 
 * integrator1, its choppers held straight
 .subckt integ_chopped vdd vhv p1 p1b p2 p2b ib vcmfe vcmint vd=0 id=0 ic=0 fc=0 cint=6.7p csum=2.3p cload=0.17p
-xo sump sumn xp xn vcmint ib p1 p1b p2 p2b 0 vdd 0 vdd 0 ota_chopped units=8 comp=100
+xo sump sumn xp xn vcmint ib p1 p1b p2 p2b 0 vdd vdd 0 vdd 0 ota_chopped units=8 comp=100
 xprobe xp xn yp yn probe_out vd={vd} id={id} ic={ic}
 xcm xp xn vcmint xo.vcmb xo.ctrl cm_servo fc={fc}
 xsv xp xn sump sumn vcmfe sum_servo
@@ -93,7 +93,7 @@ cloadn xn 0 {cload}
 .ends gain
 
 .subckt gain_int vdd vhv p1 p1b p2 p2b ib vcmfe cmref units=14 comp=0 cload=4p
-xo sump sumn xp xn cmref ib p1 p1b p2 p2b 0 vdd 0 ota units={units} comp={comp}
+xo sump sumn xp xn cmref ib p1 p1b p2 p2b 0 vdd vdd 0 ota units={units} comp={comp}
 xcm xp xn cmref xo.vcmb xo.ctrl cm_servo
 xsv xp xn sump sumn vcmfe sum_servo
 cacp sump acp 1
@@ -105,7 +105,7 @@ cloadn xn 0 {cload}
 .ends gain_int
 
 .subckt gain_chopped vdd vhv p1 p1b p2 p2b ib vcmfe cmref units=14 comp=0 cload=4p
-xo sump sumn xp xn cmref ib p1 p1b p2 p2b 0 vdd 0 vdd 0 ota_chopped units={units} comp={comp}
+xo sump sumn xp xn cmref ib p1 p1b p2 p2b 0 vdd vdd 0 vdd 0 ota_chopped units={units} comp={comp}
 xcm xp xn cmref xo.vcmb xo.ctrl cm_servo
 xsv xp xn sump sumn vcmfe sum_servo
 cacp sump acp 1

@@ -1,7 +1,7 @@
-.subckt integrator1 s1p s1n o1p o1n bitd bitdb chop chopb clrc vcm_fe vcm_int ib cm1 cm1b cm2 cm2b vdd vss
+.subckt integrator1 s1p s1n o1p o1n bitd bitdb chop chopb clrc clrcb vcm_fe vcm_int ib cm1 cm1b cm2 cm2b vdd vss
 
 * outputs named by the summing node they feed back to
-xota s1p s1n o1n o1p vcm_int ib cm1 cm1b cm2 cm2b clrc chop chopb vdd vss ota_chopped units=8 comp=100
+xota s1p s1n o1n o1p vcm_int ib cm1 cm1b cm2 cm2b clrc clrcb chop chopb vdd vss ota_chopped units=8 comp=100
 
 * a = c_in1 / c_int1 = 0.3 with the 2 pF sampling capacitor
 xcip o1p s1p cap_cmim w=66.78u l=66.78u $ 6.7 pF

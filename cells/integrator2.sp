@@ -1,9 +1,9 @@
 .subckt integrator2 s2p s2n o1p o1n o2p o2n bitd bitdb int_s int_sb int_r int_rb cfb0 cfb1 cfb2 cfb3
 + cfb0b cfb1b cfb2b cfb3b
-+ clrc vcm_fe vcm_int ib cm1 cm1b cm2 cm2b vdd vss
++ clrc clrcb vcm_fe vcm_int ib cm1 cm1b cm2 cm2b vdd vss
 
 * outputs named by the summing node they feed back to
-xota s2p s2n o2n o2p vcm_int ib cm1 cm1b cm2 cm2b clrc vdd vss ota units=3 comp=100
+xota s2p s2n o2n o2p vcm_int ib cm1 cm1b cm2 cm2b clrc clrcb vdd vss ota units=3 comp=100
 
 * c_int2 sets the scale: c = 2 pF / 0.5 pF, b = 0.05 / 0.5
 xcip o2p s2p cap_cmim w=18.2u l=18.2u $ 0.5 pF

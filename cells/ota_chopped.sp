@@ -4,7 +4,7 @@
 * units: 50 ua of supply current each (8 in integrator1)
 * comp: output load per side in fF per unit
 * ib: the bias cell sinks 1 ua per unit from the ib diode
-.subckt ota_chopped inp inn outp outn cmref ib p1 p1b p2 p2b clr chop chopb vdd vss units=8 comp=100
+.subckt ota_chopped inp inn outp outn cmref ib p1 p1b p2 p2b clr clrb chop chopb vdd vss units=8 comp=100
 
 * pmos bias diode
 xmib ib ib vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m={units} as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 ua per unit
@@ -54,12 +54,12 @@ xhtxn topn chop ptopp vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16
 xhtxp topp chop ptopn vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * cmfb sense caps
-xccp ctrl outp cap_cmim w=4u l={units*2.5u} $ 15 ff per unit
-xccn ctrl outn cap_cmim w=4u l={units*2.5u}
+xccp ctrl outp cap_cmim w=4u l={units*10u} $ 60 ff per unit, a quarter of the sink gates, for the cm loop to pull out of a clear
+xccn ctrl outn cap_cmim w=4u l={units*10u}
 
 * cmfb switched caps
-xcsp topsp botsp cap_cmim w=4u l={units*1.25u} $ half the sense cap
-xcsn topsn botsn cap_cmim w=4u l={units*1.25u}
+xcsp topsp botsp cap_cmim w=4u l={units*5u} $ half the sense cap
+xcsn topsn botsn cap_cmim w=4u l={units*5u}
 
 * refresh on p1
 xmr1p cmref p1 botsp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -77,10 +77,12 @@ xmc1n outn p2 botsn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p p
 xmc2n outn p2b botsn vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmc3n ctrl p2 topsn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* clear: outputs to cmref and the control node to the sink bias, so the cmfb
-* capacitors hold their settled charge from the first period after reset
+* clear: cascodes off, one output to cmref (the integrator shorts the pair) and the control
+* node to the sink bias, so the cmfb capacitors hold their settled charge from the first period
+xmkgn gn clr vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmkgp gp clr vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmkpc vpc clrb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmkp outp clr cmref vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmkn outn clr cmref vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmkc ctrl clr vcmb vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * output compensation

@@ -18,7 +18,7 @@ OUTPUTS = (
     + [f"cint{index}b" for index in range(CINT_BITS)]
     + [f"cfb{index}_q" for index in range(CFB_BITS)]
     + [f"cfb{index}b" for index in range(CFB_BITS)]
-    + ["chop", "chopb"]
+    + ["chop", "chopb", "clrb"]
 )
 
 

@@ -2,7 +2,7 @@
 
 module sequencer (
     input  logic [14:0] in_vec,
-    output logic [50:0] out_vec
+    output logic [51:0] out_vec
 );
 
   localparam int TICKS = 16;
@@ -135,7 +135,7 @@ module sequencer (
   assign dn_n  = dn_e & dn_n_o;
 
   assign out_vec = {
-    ~chop, chop,
+    ~clr, ~chop, chop,
     ~cfb, cfb, ~cint, cint,
     held_bit, ~held_bit, held_bit,
     ~dn_n, dn_n, ~dn_p, dn_p, ~up_n, up_n, ~up_p, up_p,

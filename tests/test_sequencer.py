@@ -29,7 +29,7 @@ FIXED = {
 }
 COMPLEMENTS = [("cm1", "cm1b"), ("cm2", "cm2b"), ("int_s", "int_sb"), ("int_r", "int_rb"), ("iso", "isob"),
                ("up_p", "up_pb"), ("up_n", "up_nb"), ("dn_p", "dn_pb"), ("dn_n", "dn_nb"), ("bitd", "bitdb"),
-               ("chop", "chopb")]
+               ("chop", "chopb"), ("clr", "clrb")]
 CHOP_HALF = 28
 
 

@@ -2,7 +2,7 @@
 
 module sequencer_tb;
   logic [14:0] in_vec;
-  logic [50:0] out_vec;
+  logic [51:0] out_vec;
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic decision = 1'b0;
