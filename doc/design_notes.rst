@@ -18,10 +18,44 @@ Front end and integrators
 -------------------------
 
 The OTA's DC gain came out at 42 dB in the front end and 45 dB in the integrators instead of 66 dB. The
-kit's lv nMOS has an Early voltage of about 1 to 1.5 V, and with the front-end output at vcm_fe only about
-0.14 V is left across each folding sink. This is not fixed yet. The gain error of the front end is taken
-up by the C_INT trim, but the integrators' leakage moves the noise-transfer zeros to about 1.9 kHz, which
-the trimmed-noise rows will show. Gain-boosted nMOS cascodes in the integrators are the planned fix.
+kit's lv nMOS reaches a gm/gds of only 20 to 35 in weak inversion at any length from 0.5 to 4 um (ss_hot,
+10 uA), so a folded cascode is held near 50 dB by its nMOS side whatever its sizing: longer and wider
+sources, sinks and cascodes with re-biased cascodes gave at most 49 dB at the integrators' 0.6 V output
+(design runs of the schematic cell at ss_hot). The integrators' ota (cells/ota.sp) now regulates each
+nMOS cascode with a one-transistor common-source booster loaded by a pMOS mirror, which replaces the
+cascode bias branch, and its sinks are 11/1 um and its pMOS sources 1 um long. The front end cannot use
+it yet: the booster holds the folding node at its own VGS, about 0.17 V at ss_hot and more at ss_cold, so
+at the front end's output of 0.32 V the cascode starves at ss_cold (28.8 dB, against 64.6 dB at ss_hot).
+The front end keeps the first cut's folded cascode as cells/ota_fe.sp. At a front-end output of 0.45 V
+or more the regulated ota at the front end's 14 units gives 68.7 dB or more at every corner (design runs of
+the schematic cell), so it can replace ota_fe once the front end resets its output to a higher reference.
+
+Integrator1's chopper was first drawn around its ota, with nMOS switches at the summing nodes and
+transmission gates at the outputs. At ss_cold (1.08 V, -40 C) both devices of a gate at vcm_int, 0.54 V,
+are barely on, and the integrator's phase margin fell to 12 degrees in ota_ac (``signoff sim ... ota_ac
+--corner ss_cold``, schematic); larger gates did not help at that corner. The chopper is now inside its own
+ota (cells/ota_chopped.sp), where every switch sits near a rail: the inputs near vcm_fe, the folding nodes
+near 0.2 V and the pMOS sources' drains 0.3 V below vdd. It swaps the gates, the folding currents ahead of
+the nMOS cascodes and the source currents ahead of the pMOS cascodes, so the outputs do not move when it
+turns over, and the pair's, the sinks' and the sources' offset and flicker noise move to f_s/2. The
+cascodes and boosters are not chopped, but their noise reaches the output only through the sinks'
+output conductance. The chopper turns over at half tick 28, on the edge that raises cmp, after integrator2
+has released integrator1's output (int_s falls at 27) and before the held bit moves C_FB1 at half tick 0,
+so it adds no switching instant.
+
+With the first-cut clear (outputs to cmref, CMFB node to the sink bias) but the cascodes left on, the
+regulated ota's common-mode current flowed into vcm_int through the clear switches and pulled it to 0.07 V,
+and vcm_fe with it, in the settle deck at tt. The clear again turns both cascodes off, the nMOS ones
+through their booster nodes and the pMOS ones through vpc with clrb, which the logic now gives, and one
+output switch to cmref serves because the integrator shorts its outputs while clearing.
+
+The longer sinks have four times the first cut's gate area on the CMFB node, and with the first cut's
+15 fF per unit of sense capacitance the output common mode fell to 0.12 V when the clear released and
+stayed there, with the nMOS cascodes in triode (settle deck, ss_hot). The CMFB capacitors are now four times
+larger (60 fF per unit), which restores the first cut's ratio to the sink gates. The common mode still
+drops by about 0.15 V as the clear releases, because the boosters turn the nMOS cascodes on before vpc has
+come down from vdd, and the switched capacitors then bring it back by about a tenth a period. This start is
+not fixed yet.
 
 The integrators lost phase margin while holding, with a feedback factor near 1 and under 0.1 pF of load,
 because the crossover moved towards the folding-node pole. An output capacitor of 100 fF per current unit
@@ -31,6 +65,19 @@ The switched-capacitor CMFB has no DC state of its own. From power-up the OTA ou
 integrators' summing nodes drifted to 0.08 V, and the common mode took tens of periods to recover. The
 sequencer's clear now turns the OTA's cascodes off, ties its outputs to cmref and its CMFB node to the sink
 bias, and ties every summing node to vcm_fe, so each capacitor holds its settled charge when clr falls.
+
+Noise estimate
+--------------
+
+The noise bench first folded each sample's whole spectrum from 1 kHz as white noise, which hid
+integrator1's flicker noise in the band (R16). It now sweeps from 1 Hz and counts each stage in the band as
+the sampling leaves it (benches/noise_fold.py). Taking integrator1's noise from its summing node alone gave
+373 nV/rtHz at ss_hot, because that node carries about 4 nV/rtHz of switch noise out to several GHz, which
+the sampling capacitor's own switch filters away. The integrators' noise is therefore what the sensed
+sample holds beyond the reset sample. Below about 10 Hz that difference is lost under the front end's
+integrated leakage noise (0.59 mV/rtHz at 1 Hz on its floating summing nodes, which the CDS removes), so
+below 100 kHz each integrator's own summing-node spectrum stands in; the two agree within 2% from 10 Hz to
+1 MHz.
 
 Whole-circuit simulation
 ------------------------
@@ -66,6 +113,16 @@ advanced, and adding the pull-up requests stopped them again; a module that pass
 to its outputs also stopped. The cause inside the shim was not found. The same source built by
 Verilator through ngspice's ``vlnggen`` script runs every case, so the loop bench now uses it
 (``make build`` writes build/sequencer.so); the unit tests still run the RTL in Icarus.
+
+ngspice's Verilator shim for d_cosim (verilator_shim.cpp, built by ``vlnggen``) tests output bit i
+as ``topp->out_vec & (1 << i)`` with a 32-bit int, so on this machine every bit from 31 up reads a low bit
+instead: bit i follows bit i - 32 (bit 31 is set whenever any higher bit is). A logic-only deck with the
+loop's cosimulation lines showed it after chop, chopb and clrb were appended at bits 49 to 51: chop
+followed up_pb, chopb followed up_n and clrb followed up_nb. The same holds for the code outputs
+already at bits 31 to 48 (cint4_q to cint6_q, every cintNb, every cfbN_q and cfbNb), so every loop run
+so far has driven those switches from phases (cint5_q followed clr, cint0b followed cm1, cfb0_q followed
+int_s). This is not fixed yet: the logic's outputs must reach d_cosim in ports of at most 31 bits, or the
+loop must use the kit-cell logic.
 
 ngspice lower-cases the string parameters of a d_cosim model, so a library path with capitals is not
 found, and a misspelt path only warns ("mismatched XSPICE/co-simulator input counts") and runs with
