@@ -33,12 +33,12 @@ xmdpc vpc vpc vdd vdd sg13_lv_pmos w=1u l=3u ng=1 m={units} as=0.34p ad=0.34p ps
 xmbpc vpc vcmb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m={units} as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * cmfb sense caps
-xccp ctrl outp cap_cmim w=4u l={units*2.5u} $ 15 ff per unit
-xccn ctrl outn cap_cmim w=4u l={units*2.5u}
+xccp ctrl outp cap_cmim w=4u l={units*7.5u} $ 45 ff per unit, for a cmfb about twice as fast as the first cut
+xccn ctrl outn cap_cmim w=4u l={units*7.5u}
 
 * cmfb switched caps
-xcsp topsp botsp cap_cmim w=4u l={units*1.25u} $ half the sense cap
-xcsn topsn botsn cap_cmim w=4u l={units*1.25u}
+xcsp topsp botsp cap_cmim w=4u l={units*3.75u} $ half the sense cap
+xcsn topsn botsn cap_cmim w=4u l={units*3.75u}
 
 * refresh on p1
 xmr1p cmref p1 botsp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
