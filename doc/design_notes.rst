@@ -57,6 +57,13 @@ drops by about 0.15 V as the clear releases, because the boosters turn the nMOS 
 come down from vdd, and the switched capacitors then bring it back by about a tenth a period. This start is
 not fixed yet.
 
+The front end's common-mode loop crossed over near 9 MHz in the CDS load (R18). Its CMFB capacitors are
+now three times larger (45 fF per unit), which moves that crossover to 16.5 MHz and the integration
+load's to 31.8 MHz at ss_hot, and costs 3 to 6% of differential crossover (ota_ac, ``signoff sim ...
+ota_ac --corner ss_hot``, schematic). In the settle deck (with the integrators' new ports tied) the error
+fell from 0.308% to 0.216% at tt and from 1.43% to 0.81% at ss_hot, so the common mode's recovery, not the
+differential speed, dominated the error there.
+
 The integrators lost phase margin while holding, with a feedback factor near 1 and under 0.1 pF of load,
 because the crossover moved towards the folding-node pole. An output capacitor of 100 fF per current unit
 gives 80 degrees.
@@ -123,6 +130,12 @@ already at bits 31 to 48 (cint4_q to cint6_q, every cintNb, every cfbN_q and cfb
 so far has driven those switches from phases (cint5_q followed clr, cint0b followed cm1, cfb0_q followed
 int_s). This is not fixed yet: the logic's outputs must reach d_cosim in ports of at most 31 bits, or the
 loop must use the kit-cell logic.
+
+An 8-period loop deck with the kit-cell logic instead (``loop.loop_deck(..., sequencer="cells")`` at
+ss_cold, schematic, run by hand) turned chop over at half tick 28 of every period with chopb its
+complement and clrb the complement of clr, and integrator1 integrated with its summing nodes settling
+back to vcm_fe; its output common mode started near 0.27 V after the clear and rose to 0.43 V within
+eight periods.
 
 ngspice lower-cases the string parameters of a d_cosim model, so a library path with capitals is not
 found, and a misspelt path only warns ("mismatched XSPICE/co-simulator input counts") and runs with
