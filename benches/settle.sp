@@ -45,6 +45,8 @@ rintsb int_sb_s int_sb 1.5k
 rintr int_r_s int_r 1.5k
 rintrb int_rb_s int_rb 1.5k
 rclr clr_s clrc 1.5k
+vclrb clrb_s 0 pwl(0 0 {start-tick} 0 {start-tick+edge} {vdd})
+rclrb clrb_s clrcb 1.5k
 vlow low 0 0
 vhigh_logic high 0 {vdd}
 
@@ -77,9 +79,9 @@ vc6b cint6b 0 pwl(0 0 200n {vdd*(1-cint_bit)})
 xfe sum_p sum_n fe_p fe_n s1p s1n s2p s2n excb rst_g cds_s cds_r
 + cint0 cint1 cint2 cint3 cint4 cint5 cint6 cint0b cint1b cint2b cint3b cint4b cint5b cint6b
 + clrc vcm_fe ib_fe cm1 cm1b cm2 cm2b vdd 0 frontend
-xint1 s1p s1n o1p o1n low high clrc vcm_fe vcm_int ib_i1 cm1 cm1b cm2 cm2b vdd 0 integrator1
+xint1 s1p s1n o1p o1n low high high low clrc clrcb vcm_fe vcm_int ib_i1 cm1 cm1b cm2 cm2b vdd 0 integrator1
 xint2 s2p s2n o1p o1n o2p o2n low high int_s int_sb int_r int_rb high high high high low low low low
-+ clrc vcm_fe vcm_int ib_i2 cm1 cm1b cm2 cm2b vdd 0 integrator2
++ clrc clrcb vcm_fe vcm_int ib_i2 cm1 cm1b cm2 cm2b vdd 0 integrator2
 xexc sns rotor excb vdd 0 excitation
 xfbp stator_p sum_p vhv dn_g iso_g vhv 0 pre vpre vpr vnr vgn fb_switch
 xfbn stator_n sum_n vhv dn_g iso_g vhv 0 pre vpre vpr vnr vgn fb_switch

@@ -19,6 +19,7 @@ OUTPUTS = (
     + [f"cfb{index}_q" for index in range(CFB_BITS)]
     + [f"cfb{index}b" for index in range(CFB_BITS)]
     + ["pre"]
+    + ["chop", "chopb", "clrb"]
 )
 
 
