@@ -104,20 +104,30 @@ plan and the specification, with no simulation.
        stack node is pushed below ground.
      - serious
      - Stacked fb_switch pairs on decoupled fixed rails; shifter stack nodes held.
-     - The loop bench prints hv_vgs_max_v, hv_vgd_max_v and hv_vds_max_v, held by the project's rows
-       loop_hv_vgs and loop_hv_vds (no row on VGD yet). At ss_cold: |VGS| 3.45 V on the pull-up
-       shifter's leaker, |VGD| 3.65 V and |VDS| 3.646 V on the unstacked pull-down. The stacked fb_switch
-       is not built yet.
+     - Every switch of fb_switch is a stacked pair with its stator-side gate on vpr, vnr or vgn, and
+       the shifters' leakers sit on vnr. The feedback-path run and the loop run print the largest
+       |VGS|, |VGD| and |VDS| of every HV device with its name, held by the project's rows loop_hv_vgs
+       and loop_hv_vds (no row on VGD yet). In the 300-period run at ss_cold and +1 g (``signoff sim``
+       of the loop bench, schematic, with the stacks) all three stayed at or below 3.07 V; the largest
+       feedback-path figure over the four corners was 3.253 V (ff_cold, the 12-device shifter's
+       latch). Exists.
    * - R16
      - Integrator1's 1/f noise enters the loop unreduced.
      - serious
      - integrator1 chopped at f_s/2; the estimate counts in-band density outside the CDS.
-     - Not built yet.
+     - integrator1's ota (ota_chopped) swaps its gates, folding and source currents at half tick 28 of
+       every period. The noise bench counts each stage from 1 Hz to 250 Hz and says it is an estimate:
+       at ss_hot 2.749 ug/rtHz in all, integrator1 0.427 chopped against 9.62 unchopped (``signoff
+       sim`` of the noise bench, schematic). tests/test_noise_fold.py holds the known-answer tests
+       with 1/f input. Exists.
    * - R17
      - 42 dB of OTA gain makes the readout gain move with corner.
      - serious
      - At least 66 dB in every instance at its own output common mode.
-     - Not built yet; ota_ac does not print each instance's DC gain yet.
+     - ota_ac prints each instance's DC gain at its own output common mode. The integrators' ota has
+       regulated nMOS cascodes: 67.8 to 75.5 dB over the four corners. The front end keeps the first
+       cut's folded cascode (ota_fe) at 36.8 to 44.8 dB, because at its output of about 0.32 V the
+       regulated cascode starves (28.8 dB at ss_cold). Open for the front end.
    * - R18
      - The front end misses 0.1% settling at every corner.
      - serious
@@ -127,7 +137,8 @@ plan and the specification, with no simulation.
      - ota_ac measured copies of the loops, not the cells.
      - serious
      - Break the loops of the cells themselves.
-     - Not built yet.
+     - Not built yet: ota_ac still breaks copies of the loops (integrator1's copy now uses
+       ota_chopped).
    * - R20
      - A whole-loop run costs four times what CI can give.
      - serious
@@ -152,8 +163,10 @@ plan and the specification, with no simulation.
      - serious
      - The pulse keeps 16 half ticks; its gaps are made on the HV side.
      - The pull-up shifter's interlock makes the gap before the pulse; the pulsed electrode's pull-down
-       closes a half tick after the pulse ends, outside it. a_fb is printed by the feedback-path run; the
-       shifters' delays are not printed by a bench yet.
+       closes a half tick after the pulse ends, outside it. The pull-up request now ends at half tick
+       31 and both pull-downs close at 0, so the logic makes that gap, and the stator holds vhv until
+       the pull-down closes. The feedback-path run prints a_fb, every shifter's delay and the gap
+       between pull-up and pull-down (11.1 to 13.3 ns over the corners). Exists.
    * - R24
      - The device budget was below what the revised block list needs.
      - serious
@@ -170,13 +183,18 @@ plan and the specification, with no simulation.
      - The stators' recharge would kick vcm_fe.
      - serious
      - Stators precharged from a node of their own.
-     - Not built yet.
+     - After the dump both pull-downs open and an sg13_lv switch from each pull-down stack's middle
+       node to vpre (a follower in bias with 86 pF) precharges the stator during half tick 1, before
+       iso. The feedback-path run prints the stator's distance from vcm_fe as the precharge ends
+       (-16.6 to +15.3 mV over the four corners) and each rail's kick. Exists; vcm_fe's excursion is
+       the settle bench's.
    * - R27
      - A 200 ohm pull-up cannot bring a stator within 2% in 5 ns.
      - moderate
      - A 60 ohm pull-up stack, a shifter sized for its gate, decoupled rails.
-     - The unstacked 160 um pull-up reached 98% of vhv 1.9 to 3.9 ns after its gate's 50% point in
-       design runs. The stacked switch is not built yet.
+     - The pull-up stack is two 360/0.5 um pMOS, about 56 ohm at ss_hot estimated from one device.
+       The feedback-path run prints the stator's time to within 2% of vhv from its gate's fall (1.63
+       to 3.45 ns over the four corners) and each stack rail's kick. Exists.
    * - S1
      - Trim repeated at each corner's own rail never tests a part's stored codes at another supply;
        force grows 1.44 times from 3.0 to 3.6 V.
