@@ -37,7 +37,7 @@ vgain gain 0 {2*168f*vdd/cint_real}
 
 xfe sum_p sum_n fe_p fe_n s1p s1n s2p s2n excb low cds_s cds_r
 + cint0 cint1 cint2 cint3 cint4 cint5 cint6 cint0b cint1b cint2b cint3b cint4b cint5b cint6b
-+ low vcm_fe ib_fe low high high low vdd 0 frontend
++ low vcm_fe vcm_int ib_fe low high high low vdd 0 frontend
 xint1 s1p s1n o1p o1n low high low vcm_fe vcm_int ib_i1 low high high low vdd 0 integrator1
 xint2 s2p s2n o1p o1n o2p o2n low high low high high low high high high high low low low low
 + low vcm_fe vcm_int ib_i2 low high high low vdd 0 integrator2

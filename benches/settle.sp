@@ -1,37 +1,66 @@
 dilate-loop front-end settling
 
 .param fs_mhz=2
-.param rate=2
-.param per={1u/rate}
-.param tick={per/16}
-.param half={tick/2}
+.param per={1u/fs_mhz}
+.param half={per/32}
 .param start=0.6u
+.param warm=8
+.param measured={start+warm*per}
+.param hold=1u
+.param sense=1
 .param cint_bit=1
 .param crest=1
 .param imbalance=0.336p
-.param edge=100p
+.param edge=300p
+
+* half ticks of the logic, as in the sequencer
+.param h_rst_end=3
+.param h_iso=2
+.param h_reset_sample=6
+.param h_sense=7
+.param h_sample=14
+.param h_sns_end=15
+.param h_iso_end=16
+.param h_dn=17
+
+* the stators' precharge node: the level it is built for, plus its error
+.param pre_level={vdd*0.2925}
+.param pre_error=0.01
 
 * supplies ramp up from zero, so no operating point is needed
 vsupply vdd 0 pwl(0 0 200n {vdd})
 vhigh vhv 0 pwl(0 0 200n {vhv})
 ibench vdd ibias 10u
 xbias ibias ib_fe ib_i1 ib_i2 vcm_fe vcm_int vgn vgp vdd 0 vhv bias
-vfs fs_read 0 {fs_mhz}
 
-* switch gates on the logic's half ticks, each through a buffer's 1.5 kohm
-vrst rst_s 0 pulse(0 {vdd} {start} {edge} {edge} {4*half} {per})
-vcm1 cm1_s 0 pulse(0 {vdd} {start+half} {edge} {edge} {2*half} {per})
-vcm1b cm1b_s 0 pulse({vdd} 0 {start+half} {edge} {edge} {2*half} {per})
-vcm2 cm2_s 0 pulse({vdd} 0 {start} {edge} {edge} {4*half} {per})
-vcm2b cm2b_s 0 pulse(0 {vdd} {start} {edge} {edge} {4*half} {per})
-vcdss cds_s_s 0 pulse(0 {vdd} {start+7*half} {edge} {edge} {7*half} {per})
-vcdsr cds_r_s 0 pulse({vdd} 0 {start+6*half} {edge} {edge} {9*half} {per})
-vsns sns_s 0 pulse(0 {vdd} {start+7*half} {edge} {edge} {8*half} {per})
-vints int_s_s 0 pulse(0 {vdd} {start+15*half} {edge} {edge} {12*half} {per})
-vintsb int_sb_s 0 pulse({vdd} 0 {start+15*half} {edge} {edge} {12*half} {per})
-vintr int_r_s 0 pulse({vdd} 0 {start+14*half} {edge} {edge} {14*half} {per})
-vintrb int_rb_s 0 pulse(0 {vdd} {start+14*half} {edge} {edge} {14*half} {per})
-vclr clr_s 0 pwl(0 0 200n {vdd} {start-tick} {vdd} {start-tick+edge} 0)
+* phases: warm periods, then the measured one, whose phases from the sense edge on are held
+* for hold (longer than the run), so its final value comes from exactly the timing of the measured edge
+vrst rst_s 0 pulse(0 {vdd} {start} {edge} {edge} {h_rst_end*half} {per} {warm+1})
+vcm1 cm1_s 0 pulse(0 {vdd} {start+half} {edge} {edge} {2*half} {per} {warm+1})
+vcm1b cm1b_s 0 pulse({vdd} 0 {start+half} {edge} {edge} {2*half} {per} {warm+1})
+vcm2 cm2_s 0 pulse({vdd} 0 {start} {edge} {edge} {4*half} {per} {warm+1})
+vcm2b cm2b_s 0 pulse(0 {vdd} {start} {edge} {edge} {4*half} {per} {warm+1})
+vints int_s_s 0 pulse(0 {vdd} {start+15*half} {edge} {edge} {12*half} {per} {warm})
+vintsb int_sb_s 0 pulse({vdd} 0 {start+15*half} {edge} {edge} {12*half} {per} {warm})
+vintr int_r_s 0 pulse({vdd} 0 {start+14*half} {edge} {edge} {14*half} {per} {warm})
+vintrb int_rb_s 0 pulse(0 {vdd} {start+14*half} {edge} {edge} {14*half} {per} {warm})
+vcdss cds_s_s cds_s_m pulse(0 {vdd} {start+h_sense*half} {edge} {edge} {(h_sample-h_sense)*half} {per} {warm})
+vcdss3 cds_s_m 0 pulse(0 {vdd} {measured+h_sense*half} {edge} {edge} {hold} {2*hold} 1)
+vcdsr cds_r_s cds_r_m pulse({vdd} 0 {start+h_reset_sample*half} {edge} {edge} {(h_sample+1-h_reset_sample)*half} {per} {warm})
+vcdsr3 cds_r_m 0 pulse(0 {-vdd} {measured+h_reset_sample*half} {edge} {edge} {hold} {2*hold} 1)
+vsns sns_s sns_m pulse(0 {vdd} {start+h_sense*half} {edge} {edge} {(h_sns_end-h_sense)*half} {per} {warm})
+vsns3 sns_m 0 pulse(0 {vdd*sense} {measured+h_sense*half} {edge} {edge} {hold} {2*hold} 1)
+viso iso_s iso_m pulse(0 {vdd} {start+h_iso*half} {edge} {edge} {(h_iso_end-h_iso)*half} {per} {warm})
+viso3 iso_m 0 pulse(0 {vdd} {measured+h_iso*half} {edge} {edge} {hold} {2*hold} 1)
+visob isob_s isob_m pulse({vdd} 0 {start+h_iso*half} {edge} {edge} {(h_iso_end-h_iso)*half} {per} {warm})
+visob3 isob_m 0 pulse(0 {-vdd} {measured+h_iso*half} {edge} {edge} {hold} {2*hold} 1)
+vdn dn_s 0 pulse(0 {vdd} {start+h_dn*half} {edge} {edge} {(32-h_dn)*half} {per} {warm})
+vdnb dnb_s 0 pulse({vdd} 0 {start+h_dn*half} {edge} {edge} {(32-h_dn)*half} {per} {warm})
+vpc pc_s 0 pulse(0 {vdd} {start} {edge} {edge} {h_iso*half} {per} {warm+1})
+vpcb pcb_s 0 pulse({vdd} 0 {start} {edge} {edge} {h_iso*half} {per} {warm+1})
+vclr clr_s 0 pwl(0 0 200n {vdd} {start-2*half} {vdd} {start-2*half+edge} 0)
+
+* each through a logic buffer's 1.5 kohm
 rrst rst_s rst_g 1.5k
 rcm1 cm1_s cm1 1.5k
 rcm1b cm1b_s cm1b 1.5k
@@ -44,17 +73,34 @@ rints int_s_s int_s 1.5k
 rintsb int_sb_s int_sb 1.5k
 rintr int_r_s int_r 1.5k
 rintrb int_rb_s int_rb 1.5k
+riso iso_s iso 1.5k
+risob isob_s isob 1.5k
+rdn dn_s dn 1.5k
+rdnb dnb_s dnb 1.5k
+rpc pc_s pc 1.5k
+rpcb pcb_s pcb 1.5k
 rclr clr_s clrc 1.5k
 vlow low 0 0
+vfs fs_read 0 {fs_mhz}
+vreset_read reset_read 0 {h_reset_sample}
+vsense_read sense_read 0 {h_sense}
+vwarm_read warm_read 0 {warm}
 vhigh_logic high 0 {vdd}
 
-* hv gates at the level shifters' swing: iso from half tick 2 to 16, pull-downs on from 17 to the next 2
-viso iso_s 0 pulse(0 {vhv-0.65} {start+2*half} 0.5n 0.5n {14*half} {per})
-vdn dn_s 0 pulse({vhv-0.65} 0 {start+2*half} 0.5n 0.5n {15*half} {per})
-riso iso_s iso_g 1k
-rdn dn_s dn_g 1k
+* hv gates through the level shifters onto the bias cell's rail
+xlsiso iso isob iso_g iso_gb 0 vgn 0 level_shifter
+xlsdnp dnb dn dnp_gb dnp_g 0 vgn 0 level_shifter
+xlsdnn dnb dn dnn_gb dnn_g 0 vgn 0 level_shifter
 
-* largest c_int code unless cint_bit is 0, top cfb code
+* the stators' precharge, a stand-in for the path that brings each stator near vcm_fe before iso
+xlspc pc pcb pc_g pc_gb 0 vgn 0 level_shifter
+vpre pre_s 0 {pre_level+pre_error}
+rpre pre_s pre 20
+cpre pre 0 100p
+xprep stator_p pc_g pre 0 sg13_hv_nmos w=20u l=0.6u ng=2 as=5.3p ad=3.8p ps=31.06u pd=20.76u
+xpren stator_n pc_g pre 0 sg13_hv_nmos w=20u l=0.6u ng=2 as=5.3p ad=3.8p ps=31.06u pd=20.76u
+
+* largest c_int code unless cint_bit is 0
 vc0 cint0 0 pwl(0 0 200n {vdd*cint_bit})
 vc0b cint0b 0 pwl(0 0 200n {vdd*(1-cint_bit)})
 vc1 cint1 0 pwl(0 0 200n {vdd*cint_bit})
@@ -73,13 +119,13 @@ vc6b cint6b 0 pwl(0 0 200n {vdd*(1-cint_bit)})
 * front end loaded by both integrators, with its switches and excitation
 xfe sum_p sum_n fe_p fe_n s1p s1n s2p s2n excb rst_g cds_s cds_r
 + cint0 cint1 cint2 cint3 cint4 cint5 cint6 cint0b cint1b cint2b cint3b cint4b cint5b cint6b
-+ clrc vcm_fe ib_fe cm1 cm1b cm2 cm2b vdd 0 frontend
++ clrc vcm_fe vcm_int ib_fe cm1 cm1b cm2 cm2b vdd 0 frontend
 xint1 s1p s1n o1p o1n low high clrc vcm_fe vcm_int ib_i1 cm1 cm1b cm2 cm2b vdd 0 integrator1
 xint2 s2p s2n o1p o1n o2p o2n low high int_s int_sb int_r int_rb high high high high low low low low
 + clrc vcm_fe vcm_int ib_i2 cm1 cm1b cm2 cm2b vdd 0 integrator2
 xexc sns rotor excb vdd 0 excitation
-xfbp stator_p sum_p vhv dn_g iso_g vhv 0 fb_switch
-xfbn stator_n sum_n vhv dn_g iso_g vhv 0 fb_switch
+xfbp stator_p sum_p vhv dnp_g iso_g vhv 0 fb_switch
+xfbn stator_n sum_n vhv dnn_g iso_g vhv 0 fb_switch
 ccmp_p o2p 0 20f
 ccmp_n o2n 0 20f
 
@@ -92,74 +138,86 @@ cpn stator_n 0 2p
 
 .option reltol=1e-4
 .control
-* the sample rate that this row asks for, read back from the netlist
+* the rate and the half ticks of this run, read back from the netlist
 tran 1n 10n 0 1n uic
-let rate_read = v(fs_read)[0]
-set rate_fast = $&rate_read
-let rate_half = rate_read / 2
-set rate_slow = $&rate_half
-set fast = ( )
-set final = ( )
+let fs = v(fs_read)[0] * 1e6
+let halftick = 1 / (32 * fs)
+let begin = 0.6u + v(warm_read)[0] / fs
+let second = begin - 1 / fs
+let treset = begin + v(reset_read)[0] * halftick + 0.2n
+let tsense = begin + v(sense_read)[0] * halftick + 0.15n
+let tcheck = tsense + 0.2 / fs
+let tstop = tsense + 0.5u
+let tfinal = tstop - 1n
+set second = $&second
+set begin = $&begin
+set treset = $&treset
+set tcheck = $&tcheck
+set tstop = $&tstop
+set tfinal = $&tfinal
+set names = ( max_code min_code rest085 rest115 )
 
-* pass 0 at the row's rate, pass 1 at half of it for the final values, 20 time constants on;
-* cases: 0 largest code, 1 smallest code, 2 and 3 rest capacitance 0.85 and 1.15 of c_ref
-foreach pass 0 1
-  if $pass = 0
-    set rate_now = $rate_fast
-  else
-    set rate_now = $rate_slow
+* run 0: largest code with sns held low; runs 1 to 4: largest code, smallest code,
+* rest capacitance 0.85 and 1.15 of c_ref, each with its sense edge
+foreach run 0 1 2 3 4
+  if $run = 0
+    alterparam sense = 0
   end
-  alterparam rate = $rate_now
-  foreach case 0 1 2 3
-    if $case = 0
-      alterparam cint_bit = 1
-      alterparam crest = 1
-    end
-    if $case = 1
-      alterparam cint_bit = 0
-    end
-    if $case = 2
-      alterparam cint_bit = 1
-      alterparam crest = 0.85
-    end
-    if $case = 3
-      alterparam crest = 1.15
-    end
-    reset
-    let tstop = 0.6u + 2u / $rate_now
-    tran 0.1n $&tstop 0 1n uic
-    let fed = v(fe_p) - v(fe_n)
-    meas tran tedge when v(rotor)=0.5 rise=2
-    let tbefore = tedge - 1n
-    meas tran vbefore find fed at=$&tbefore
-    if $pass = 0
-      let tsettle = tedge + 200n / $rate_now
-      meas tran vafter find fed at=$&tsettle
-      let step = vafter - vbefore
-      set fast = ( $fast $&step )
-      if $case = 0
-        meas tran sumlow min v(sum_p) from=$&tbefore to=$&tsettle
-        set sum_low = $&sumlow
-      end
-    else
-      let tlast = tedge + 0.95 * 0.25u / $rate_now
-      meas tran vlast find fed at=$&tlast
-      let step = vlast - vbefore
-      set final = ( $final $&step )
+  if $run = 1
+    alterparam sense = 1
+  end
+  if $run = 2
+    alterparam cint_bit = 0
+  end
+  if $run = 3
+    alterparam cint_bit = 1
+    alterparam crest = 0.85
+  end
+  if $run = 4
+    alterparam crest = 1.15
+  end
+  reset
+  tran 0.1n $tstop 0 1n uic
+  let fed = v(fe_p) - v(fe_n)
+  let fecm = (v(fe_p) + v(fe_n)) / 2
+  meas tran vreset find fed at=$treset
+  meas tran vcheck find fed at=$tcheck
+  meas tran vfinal find fed at=$tfinal
+  meas tran cmlow min fecm from=$second to=$tcheck
+  meas tran sumplow min v(sum_p) from=$second to=$begin
+  meas tran sumnlow min v(sum_n) from=$second to=$begin
+  meas tran vcmhigh max v(vcm_fe) from=$second to=$begin
+  meas tran vcmlow min v(vcm_fe) from=$second to=$begin
+  let cm_mv = 1000 * cmlow
+  if $run = 0
+    set quiet_reset = $&vreset
+    set quiet_check = $&vcheck
+    set quiet_final = $&vfinal
+    set quiet_cm_mv = $&cm_mv
+  else
+    set name = $names[$run]
+    let step = vfinal - vreset
+    let settle_error = 100 * abs(vcheck - vfinal) / abs(step)
+    let sum_p_mv = 1000 * sumplow
+    let sum_n_mv = 1000 * sumnlow
+    echo "error_{$name}_pct = $&settle_error"
+    echo "out_cm_low_{$name}_mv = $&cm_mv"
+    echo "sum_p_low_{$name}_mv = $&sum_p_mv"
+    echo "sum_n_low_{$name}_mv = $&sum_n_mv"
+    if $run = 1
+      let alone_step = (vfinal - $quiet_final) - (vreset - $quiet_reset)
+      let alone_error = 100 * abs((vcheck - $quiet_check) - (vfinal - $quiet_final)) / abs(alone_step)
+      let quiet_drift = 100 * abs($quiet_check - $quiet_reset) / abs(step)
+      let step_mv = 1000 * step
+      let vcm_fe_mv = 1000 * (vcmhigh - vcmlow)
+      echo "error_pct = $&settle_error"
+      echo "step_mv = $&step_mv"
+      echo "sense_alone_error_pct = $&alone_error"
+      echo "no_sense_drift_pct = $&quiet_drift"
+      echo "out_cm_low_no_sense_mv = $quiet_cm_mv"
+      echo "vcm_fe_excursion_mv = $&vcm_fe_mv"
     end
   end
 end
-
-let error0 = 100 * abs(($fast[1]) - ($final[1])) / abs($final[1])
-let error1 = 100 * abs(($fast[2]) - ($final[2])) / abs($final[2])
-let error2 = 100 * abs(($fast[3]) - ($final[3])) / abs($final[3])
-let error3 = 100 * abs(($fast[4]) - ($final[4])) / abs($final[4])
-let step_mv = 1000 * ($final[1])
-echo "error_pct = $&error0"
-echo "error_min_code_pct = $&error1"
-echo "error_crest085_pct = $&error2"
-echo "error_crest115_pct = $&error3"
-echo "step_mv = $&step_mv"
-echo "sum_low_v = $sum_low"
 .endc
 .end

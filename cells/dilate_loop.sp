@@ -8,7 +8,7 @@ xbias ibias ib_fe ib_i1 ib_i2 vcm_fe vcm_int vgn vgp vdd vss vhv bias
 
 xfe sum_p sum_n fe_p fe_n s1p s1n s2p s2n excb rst cds_s cds_r
 + cint0 cint1 cint2 cint3 cint4 cint5 cint6 cint0b cint1b cint2b cint3b cint4b cint5b cint6b
-+ clr vcm_fe ib_fe cm1 cm1b cm2 cm2b vdd vss frontend
++ clr vcm_fe vcm_int ib_fe cm1 cm1b cm2 cm2b vdd vss frontend
 xint1 s1p s1n o1p o1n bitd bitdb clr vcm_fe vcm_int ib_i1 cm1 cm1b cm2 cm2b vdd vss integrator1
 xint2 s2p s2n o1p o1n o2p o2n bitd bitdb int_s int_sb int_r int_rb cfb0 cfb1 cfb2 cfb3
 + cfb0b cfb1b cfb2b cfb3b clr vcm_fe vcm_int ib_i2 cm1 cm1b cm2 cm2b vdd vss integrator2

@@ -6,7 +6,7 @@ xi2p si sb vdd vdd sg13_lv_pmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.
 xi2n si sb vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xi3p rg si vdd vdd sg13_lv_pmos w=140u l=0.13u ng=7 as=29.6p ad=29.6p ps=165.9u pd=165.9u
 xi3n rg si vss vss sg13_lv_nmos w=26u l=0.13u as=8.84p ad=8.84p ps=53.36u pd=53.36u
-xi4p eg sb vdd vdd sg13_lv_pmos w=140u l=0.13u ng=7 as=29.6p ad=29.6p ps=165.9u pd=165.9u
+xi4p eg sb vdd vdd sg13_lv_pmos w=40u l=0.13u as=13.6p ad=13.6p ps=80.68u pd=80.68u $ slow, so c_ref's edge waits for the rotor's extra stage
 xi4n eg sb vss vss sg13_lv_nmos w=26u l=0.13u as=8.84p ad=8.84p ps=53.36u pd=53.36u
 
 * rotor ramp set by the poly resistor, switch at 15 to 30 ohm, so 3 to 5 ns at every corner

@@ -1,9 +1,14 @@
 .subckt frontend sum_p sum_n fe_p fe_n s1p s1n s2p s2n excb rst_g cds_s cds_r
 + cint0 cint1 cint2 cint3 cint4 cint5 cint6 cint0b cint1b cint2b cint3b cint4b cint5b cint6b
-+ clrc vcm_fe ib cm1 cm1b cm2 cm2b vdd vss
++ clrc vcm_fe vcm_int ib cm1 cm1b cm2 cm2b vdd vss
 
 * charge amplifier, outputs named by the summing node they feed back to
-xota sum_p sum_n fe_n fe_p vcm_fe ib cm1 cm1b cm2 cm2b clrc vdd vss ota units=14 comp=0
+xota sum_p sum_n fe_n fe_p vcm_out ib cm1 cm1b cm2 cm2b clrc vdd vss ota units=14 comp=0
+
+* output common mode midway between vcm_fe and vcm_int, where the output-side nmos switches still conduct
+xrvo1 vcm_int vcm_out vss rppd w=0.5u l=80u
+xrvo2 vcm_out vcm_fe vss rppd w=0.5u l=80u
+xcvo vcm_out vss cap_cmim w=40u l=40u $ 2.4 pF against the cmfb refresh
 
 * reference pair, matched to the 7 pF rest capacitance
 xcrefp sum_p excb cap_cmim w=68.26u l=68.26u $ 7.0 pF
@@ -59,11 +64,13 @@ xs6on b6n cint6 fe_n vss sg13_lv_nmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u 
 xs6rp b6p cint6b vcm_fe vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xs6rn b6n cint6b vcm_fe vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* reset: 16 pF per side charged to vcm_fe within tick 0
-xrstp sum_p rst_g fe_p vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ about 250 ohm at 0.35 V
-xrstn sum_n rst_g fe_n vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* reset to two references: summing nodes to vcm_fe, outputs shorted and held by the cmfb at vcm_out,
+* so the stators' residual charge at iso goes to vcm_fe and never through the ota
+xrstp sum_p rst_g vcm_fe vss sg13_lv_nmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ 24 pF in 6 ns at ss cold
+xrstn sum_n rst_g vcm_fe vss sg13_lv_nmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xrsto fe_p rst_g fe_n vss sg13_lv_nmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
-* clear: summing nodes to vcm_fe while the ota outputs are held at it
+* clear: summing nodes to vcm_fe while the ota holds its outputs at vcm_out
 xclp sum_p clrc vcm_fe vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcln sum_n clrc vcm_fe vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -93,4 +100,5 @@ xwr1n r1n vss cparasitic c=10f
 xwr2p r2p vss cparasitic c=10f
 xwr2n r2n vss cparasitic c=10f
 xwex excb vss cparasitic c=60f
+xwvo vcm_out vss cparasitic c=20f
 .ends frontend

@@ -32,6 +32,52 @@ integrators' summing nodes drifted to 0.08 V, and the common mode took tens of p
 sequencer's clear now turns the OTA's cascodes off, ties its outputs to cmref and its CMFB node to the sink
 bias, and ties every summing node to vcm_fe, so each capacitor holds its settled charge when clr falls.
 
+Front-end settling
+------------------
+
+The settle bench first took the step's base 1 ns before the rotor's mid-crossing, inside the excitation
+ramps, and the final value from a second run at half the rate, in which the front end also had twice as
+long to recover from its reset. The figure then mixed the sense step with the reset recovery, and the
+stators' recharge at iso ran through the front end's reset, because the bench had no precharge. The bench
+now runs the measured period with the logic's own edges and holds every phase from the sense edge on, so
+the final value comes from exactly that timing. The step is taken from the reset sample, a half tick
+before the sense edge, and a second run with sns held low gives the sense step alone. The stators are
+brought to a precharge level before iso by a stand-in path (a bench source 10 mV from the level that
+vcm_fe is built for, through hv switches), and the iso and pull-down gates come through the level
+shifters from the bias cell's vgn rail.
+
+With C_INT shorted during rst, the OTA sat in unity gain with its output common mode at vcm_fe, and at
+ss_hot the sense edge drove both outputs to 43 mV (settle bench, ss_hot, schematic). The reset now
+holds each summing node at vcm_fe and shorts the two outputs, whose common mode the CMFB sets to
+vcm_out, a tap midway between vcm_fe and vcm_int. The stators' residual charge at iso then goes to
+vcm_fe and not through the OTA, and the output common mode's lowest value at ss_hot rose to about
+0.12 V. The output switches stay nMOS, so vcm_out is kept at 0.4 of VDD, where a 16 um switch still has
+350 ohm at ss_cold.
+
+The CMFB of the OTA took about eight periods from clr to reach its steady charge. Over the bench's first
+two periods the output common mode stepped by 20 to 40 mV every time cm2 connected, which moved the
+output by up to 0.23% of the step between the reset sample and the check point at ss_hot. The bench now
+runs eight periods before the measured one. The same steps reached vcm_fe through the sampling
+capacitors, whose right plates sit on vcm_fe while cds_r is on, and moved it by 23 to 38 mV a period on
+its 9.6 pF. vcm_fe now has 60 pF.
+
+A series rppd of 0.5 to 1 square between C_REF and its summing node, meant to delay C_REF's charge like
+the rotor's behind the isolation switch, made the error at ss_hot larger (0.226% against 0.198% without
+it, 0.338% with a whole square), although it raised the summing nodes' lowest voltage. It was dropped.
+The summing nodes' dip at the sense edge came instead from the C_REF driver starting about 0.5 ns before
+the rotor's, which has one inverter more. A 40 um pull-up in the C_REF predriver in place of 140 um
+delays that edge and raised the lowest summing node at ss_hot from 47 to 112 mV.
+
+rst now releases at half tick 3 instead of 4. The two-reference reset leaves the OTA open-loop while
+rst is on, so its offset appears as a step at the release, and three half ticks to the reset sample
+give that step about three time constants at ss_hot.
+
+At ss_hot the front end still misses 0.1%. Its closed-loop bandwidth in the sense configuration is
+9.9 MHz at ss_hot and 12.4 MHz at tt (.ac of the front end with its sensor, sampling capacitors and
+integrators, schematic), a time constant of about 16 ns, so the step is about 0.2% short at 100 ns.
+The input pair gives 2.56 mS a side at 170 uA there (gm/id 15). The 0.70 mA budget of the front end
+is spent, so the speed has to come from the OTA's gm/id and its own capacitances.
+
 Whole-circuit simulation
 ------------------------
 

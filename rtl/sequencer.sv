@@ -88,11 +88,12 @@ module sequencer (
   end
 
   // registers on the falling edge set the odd half ticks
-  logic cm1_o, cds_r_o, cds_s_o, sns_o, int_s_o, dn_p_o, dn_n_o;
+  logic rst_o, cm1_o, cds_r_o, cds_s_o, sns_o, int_s_o, dn_p_o, dn_n_o;
 
   // the pulsed electrode's pull-down closes a half tick after its pull-up opens
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      rst_o   <= 1'b0;
       cm1_o   <= 1'b0;
       cds_r_o <= 1'b1;
       cds_s_o <= 1'b0;
@@ -101,6 +102,7 @@ module sequencer (
       dn_p_o  <= 1'b1;
       dn_n_o  <= 1'b1;
     end else begin
+      rst_o   <= window(odd_half, 6'd31, 6'd3);
       cm1_o   <= window(odd_half, 6'd1, 6'd3);
       cds_r_o <= window(odd_half, 6'd15, 6'd7);
       cds_s_o <= window(odd_half, 6'd7, 6'd15);
@@ -114,7 +116,8 @@ module sequencer (
   // phases, each edge from one register only
   logic rst, cm1, cm2, cds_r, cds_s, sns, int_s, int_r, cmp, iso, up_p, up_n, dn_p, dn_n;
 
-  assign rst   = rst_e;
+  // rst releases at half tick 3, three half ticks before the reset sample, for the front end's recovery
+  assign rst   = rst_e & rst_o;
   assign cm1   = cm1_o;
   assign cm2   = cm2_e;
   assign cds_r = cds_r_e & cds_r_o;

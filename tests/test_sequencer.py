@@ -16,7 +16,7 @@ DECISIONS = [1, 1, 0, 1, 0, 0, 0, 0]
 
 # half ticks at which each fixed phase is high
 FIXED = {
-    "rst": range(0, 4),
+    "rst": range(0, 3),
     "cm1": range(1, 3),
     "cm2": range(4, 32),
     "cds_s": range(7, 14),
