@@ -59,7 +59,7 @@ two periods the output common mode stepped by 20 to 40 mV every time cm2 connect
 output by up to 0.23% of the step between the reset sample and the check point at ss_hot. The bench now
 runs eight periods before the measured one. The same steps reached vcm_fe through the sampling
 capacitors, whose right plates sit on vcm_fe while cds_r is on, and moved it by 23 to 38 mV a period on
-its 9.6 pF. vcm_fe now has 60 pF.
+its 9.6 pF. With 60 pF it still moved by 6.8 mV a period at tt, so vcm_fe now has 120 pF.
 
 A series rppd of 0.5 to 1 square between C_REF and its summing node, meant to delay C_REF's charge like
 the rotor's behind the isolation switch, made the error at ss_hot larger (0.226% against 0.198% without

@@ -94,12 +94,12 @@ plan and the specification, with no simulation.
      - A 0.5 ns sense edge pulls the summing nodes to -0.7 V.
      - minor
      - Matched excitation ramps of 3 to 5 ns.
-     - settle bench (sum_low_v). Exists.
+     - settle bench (sum_p_low_CASE_mv and sum_n_low_CASE_mv, each case over a whole period). Exists.
    * - R14
      - C_REF is fixed while the sensor's rest capacitance spreads by 15%.
      - minor
      - Settle cases at 0.85 and 1.15 of C_REF; CMFB recovers within the phase.
-     - settle bench (error_crest085_pct, error_crest115_pct). Exist.
+     - settle bench (error_rest085_pct, error_rest115_pct). Exist.
    * - R15
      - Off HV switches hold the full vhv across their gate oxide at the 3.6 V corners, and a shifter's
        stack node is pushed below ground.
@@ -123,7 +123,10 @@ plan and the specification, with no simulation.
      - The front end misses 0.1% settling at every corner.
      - serious
      - Faster closed loop, stators' recharge kept off the ota, faster CMFB, longer release interval.
-     - settle bench (fe_settling). Exists; the row is still missed, and the fixes are not built yet.
+     - settle bench (fe_settling, sense_alone_error_pct, no_sense_drift_pct, out_cm_low_no_sense_mv).
+       Exists. The two-reference reset keeps the recharge off the OTA and rst releases at half tick 3;
+       the row is still missed at ss_hot, where the front end's closed-loop bandwidth is 9.9 MHz, and
+       the faster OTA and CMFB are not built yet.
    * - R19
      - ota_ac measured copies of the loops, not the cells.
      - serious
@@ -141,7 +144,7 @@ plan and the specification, with no simulation.
      - vcm_fe is kicked by about 50 mV every period.
      - minor
      - A buffer, or decoupling for under 5 mV.
-     - Not built yet.
+     - settle bench (vcm_fe_excursion_mv). vcm_fe has 60 pF. Exists.
    * - R22
      - A pull-up can turn on while vhv ramps before vdd.
      - serious
@@ -171,7 +174,8 @@ plan and the specification, with no simulation.
      - The stators' recharge would kick vcm_fe.
      - serious
      - Stators precharged from a node of their own.
-     - Not built yet.
+     - The settle bench brings the stators to a stand-in precharge level 10 mV from vcm_fe's before iso
+       and prints vcm_fe_excursion_mv. The precharge path itself is not built yet.
    * - R27
      - A 200 ohm pull-up cannot bring a stator within 2% in 5 ns.
      - moderate
