@@ -54,6 +54,7 @@ viso iso_s iso_m pulse(0 {vdd} {start+h_iso*half} {edge} {edge} {(h_iso_end-h_is
 viso3 iso_m 0 pulse(0 {vdd} {measured+h_iso*half} {edge} {edge} {hold} {2*hold} 1)
 visob isob_s isob_m pulse({vdd} 0 {start+h_iso*half} {edge} {edge} {(h_iso_end-h_iso)*half} {per} {warm})
 visob3 isob_m 0 pulse(0 {-vdd} {measured+h_iso*half} {edge} {edge} {hold} {2*hold} 1)
+* pull-downs from half tick 17 to the period's end, then the stand-in precharge in halves 0 and 1
 vdn dn_s 0 pulse(0 {vdd} {start+h_dn*half} {edge} {edge} {(32-h_dn)*half} {per} {warm})
 vdnb dnb_s 0 pulse({vdd} 0 {start+h_dn*half} {edge} {edge} {(32-h_dn)*half} {per} {warm})
 vpc pc_s 0 pulse(0 {vdd} {start} {edge} {edge} {h_iso*half} {per} {warm+1})

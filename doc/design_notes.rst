@@ -47,36 +47,42 @@ vcm_fe is built for, through hv switches), and the iso and pull-down gates come 
 shifters from the bias cell's vgn rail.
 
 With C_INT shorted during rst, the OTA sat in unity gain with its output common mode at vcm_fe, and at
-ss_hot the sense edge drove both outputs to 43 mV (settle bench, ss_hot, schematic). The reset now
-holds each summing node at vcm_fe and shorts the two outputs, whose common mode the CMFB sets to
-vcm_out, a tap midway between vcm_fe and vcm_int. The stators' residual charge at iso then goes to
-vcm_fe and not through the OTA, and the output common mode's lowest value at ss_hot rose to about
-0.12 V. The output switches stay nMOS, so vcm_out is kept at 0.4 of VDD, where a 16 um switch still has
-350 ohm at ss_cold.
+ss_hot the sense edge drove both outputs to 43 mV (design run of the settle deck, ss_hot, schematic). The
+reset now holds each summing node at vcm_fe and shorts the two outputs, whose common mode the CMFB sets
+to vcm_out, a tap midway between vcm_fe and vcm_int. The stators' residual charge at iso then goes to
+vcm_fe and not through the OTA, and the output common mode's lowest value at ss_hot rose to 0.22 V
+(``signoff sim signoff/dilate_loop.toml settle --corner ss_hot`` of commit 0d16e62, schematic). The
+output switches stay nMOS, so vcm_out is kept at 0.4 of VDD, where a 16 um switch still has 350 ohm at
+ss_cold.
 
 The CMFB of the OTA took about eight periods from clr to reach its steady charge. Over the bench's first
 two periods the output common mode stepped by 20 to 40 mV every time cm2 connected, which moved the
 output by up to 0.23% of the step between the reset sample and the check point at ss_hot. The bench now
 runs eight periods before the measured one. The same steps reached vcm_fe through the sampling
 capacitors, whose right plates sit on vcm_fe while cds_r is on, and moved it by 23 to 38 mV a period on
-its 9.6 pF. With 60 pF it still moved by 6.8 mV a period at tt, so vcm_fe now has 120 pF.
+its 9.6 pF (design runs of the settle deck, tt and ss_hot, schematic). With 60 pF it still moved by 6.8
+mV a period at tt, so vcm_fe now has 120 pF, and moves by 4.9 mV at tt and ss_hot (``signoff sim`` settle
+of commit 0d16e62). Much of what is left is the slow return of vcm_fe through its resistor string between
+periods, which more capacitance does not shrink.
 
 A series rppd of 0.5 to 1 square between C_REF and its summing node, meant to delay C_REF's charge like
 the rotor's behind the isolation switch, made the error at ss_hot larger (0.226% against 0.198% without
-it, 0.338% with a whole square), although it raised the summing nodes' lowest voltage. It was dropped.
-The summing nodes' dip at the sense edge came instead from the C_REF driver starting about 0.5 ns before
-the rotor's, which has one inverter more. A 40 um pull-up in the C_REF predriver in place of 140 um
-delays that edge and raised the lowest summing node at ss_hot from 47 to 112 mV.
+it, 0.338% with a whole square, in design runs of the settle deck, schematic), although it raised the
+summing nodes' lowest voltage. It was dropped. The summing nodes' dip at the sense edge came instead from
+the C_REF driver starting about 0.5 ns before the rotor's, which has one inverter more. A 40 um pull-up
+in the C_REF predriver in place of 140 um delays that edge and raised the lowest summing node at ss_hot
+from 47 to 112 mV (design runs of the settle deck, schematic).
 
-rst now releases at half tick 3 instead of 4. The two-reference reset leaves the OTA open-loop while
-rst is on, so its offset appears as a step at the release, and three half ticks to the reset sample
-give that step about three time constants at ss_hot.
+rst now releases at half tick 3 instead of 4. The two-reference reset leaves the OTA open-loop while rst
+is on, so its offset appears as a step at the release, and three half ticks to the reset sample give that
+step about three time constants at ss_hot.
 
-At ss_hot the front end still misses 0.1%. Its closed-loop bandwidth in the sense configuration is
-9.9 MHz at ss_hot and 12.4 MHz at tt (.ac of the front end with its sensor, sampling capacitors and
-integrators, schematic), a time constant of about 16 ns, so the step is about 0.2% short at 100 ns.
-The input pair gives 2.56 mS a side at 170 uA there (gm/id 15). The 0.70 mA budget of the front end
-is spent, so the speed has to come from the OTA's gm/id and its own capacitances.
+At ss_hot the front end still misses 0.1% (0.182%, ``signoff sim`` settle of commit 0d16e62). Its
+closed-loop bandwidth in the sense configuration is 9.9 MHz at ss_hot and 12.4 MHz at tt (an .ac design
+run built from the noise deck, with the sensor's two sides driven in antiphase, schematic), a time
+constant of about 16 ns, so the step is about 0.2% short at 100 ns. The input pair gives 2.56 mS a side
+at 170 uA there (gm/id 15). The 0.70 mA budget of the front end is spent, so the speed has to come from
+the OTA's gm/id and its own capacitances.
 
 Whole-circuit simulation
 ------------------------

@@ -34,7 +34,7 @@ Block rows, `signoff sim signoff/dilate_loop.toml BENCH --corner CORNER` and the
 | ota_pm_cds (≥ 55 deg) | 85.2 | 84.8 | 83.0 | 85.3 | ota_ac |
 | ota_pm_int (≥ 55 deg) | 90.0 | 89.9 | 85.2 | 89.7 | ota_ac |
 | integrator_pm (≥ 55 deg) | 80.9 | 81.6 | 80.4 | 79.8 | ota_ac |
-| fe_settling (≤ 0.1 %) | 0.305 | 1.34 | 0.270 | 0.089 | settle |
+| fe_settling (≤ 0.1 %), `signoff sim` of commit 0d16e62 | 0.0239 | 0.182 | 0.0322 | 0.0018 | settle |
 | electronic_noise (≤ 3 ug/rtHz, ss_hot), an estimate from .noise | 2.57 | 3.06 | | | noise |
 | power (≤ 3 mW, tt): 1.71 core, 0.28 feedback rail, cycles 4 to 11 of 12 | 1.99 | | | | power |
 | feedback acceleration a_fb (g), feedback-path run | 3.887 | 3.201 | 4.623 | 4.637 | loop |
