@@ -184,7 +184,7 @@ foreach run 0 1 2 3 4
   meas tran vreset find fed at=$treset
   meas tran vcheck find fed at=$tcheck
   meas tran vfinal find fed at=$tfinal
-  meas tran cmlow min fecm from=$second to=$tcheck
+  meas tran cmlow min fecm from=$begin to=$tcheck
   meas tran sumplow min v(sum_p) from=$second to=$begin
   meas tran sumnlow min v(sum_n) from=$second to=$begin
   meas tran vcmhigh max v(vcm_fe) from=$second to=$begin
