@@ -95,12 +95,13 @@ module sequencer (
   end
 
   // registers on the falling edge set the odd half ticks
-  logic cm1_o, cds_r_o, cds_s_o, sns_o, int_s_o, dn_p_o, dn_n_o, dump_o, pre_o, pulse_o;
+  logic rst_o, cm1_o, cds_r_o, cds_s_o, sns_o, int_s_o, dn_p_o, dn_n_o, dump_o, pre_o, pulse_o;
 
   // the pull-up opens a half tick before the period ends and the stator floats at vhv until both
   // pull-downs close at the period's start; both open a half tick later for the stators' precharge
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      rst_o   <= 1'b0;
       cm1_o   <= 1'b0;
       cds_r_o <= 1'b1;
       cds_s_o <= 1'b0;
@@ -112,6 +113,7 @@ module sequencer (
       pre_o   <= 1'b0;
       pulse_o <= 1'b0;
     end else begin
+      rst_o   <= window(odd_half, 6'd31, 6'd3);
       cm1_o   <= window(odd_half, 6'd1, 6'd3);
       cds_r_o <= window(odd_half, 6'd15, 6'd7);
       cds_s_o <= window(odd_half, 6'd7, 6'd15);
@@ -128,7 +130,8 @@ module sequencer (
   // phases, each edge from one register only
   logic rst, cm1, cm2, cds_r, cds_s, sns, int_s, int_r, cmp, iso, up_p, up_n, dn_p, dn_n, pre;
 
-  assign rst   = rst_e;
+  // rst releases at half tick 3, three half ticks before the reset sample, for the front end's recovery
+  assign rst   = rst_e & rst_o;
   assign cm1   = cm1_o;
   assign cm2   = cm2_e;
   assign cds_r = cds_r_e & cds_r_o;
