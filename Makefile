@@ -2,6 +2,8 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 ACCEL_G ?= -1.5
+# cores for `signoff run`; empty leaves its own default
+JOBS ?=
 
 .PHONY: all deps build unit signoff test loop crossed clean
 
@@ -41,7 +43,7 @@ unit: deps
 signoff: build
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  signoff run $(if $(JOBS),-j $(JOBS)) $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

@@ -15,7 +15,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "build" / "crossed"
-JOBS = 4
+JOBS = int(os.environ.get("CROSSED_JOBS", "4"))
 
 CORNERS = [
     ("ss_cold_lowrail", "ss", 1.08, -40, "wcs", 3.0, "slow and cold at the lowest feedback rail"),

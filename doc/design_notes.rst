@@ -119,6 +119,12 @@ mV a period at tt, so vcm_fe now has 120 pF, and moves by 4.9 mV at tt and ss_ho
 of commit 0d16e62). Much of what is left is the slow return of vcm_fe through its resistor string between
 periods, which more capacitance does not shrink.
 
+With the stand-in precharge replaced by the stacked switches' own path, and with the faster CMFB of
+ota_fe, the error at ss_hot came to 0.327% (sense step alone 0.421%) against 0.182% with the stand-in,
+and 0.049% at tt, in ``signoff sim`` settle runs of the merged tree at tt and ss_hot (schematic). vcm_fe
+then moved by 5.5 mV a period at tt and 4.7 mV at ss_hot. The cause of the loss at ss_hot has not been
+found; the front end's closed-loop bandwidth there (9.9 MHz) is still the first suspect.
+
 A series rppd of 0.5 to 1 square between C_REF and its summing node, meant to delay C_REF's charge like
 the rotor's behind the isolation switch, made the error at ss_hot larger (0.226% against 0.198% without
 it, 0.338% with a whole square, in design runs of the settle deck, schematic), although it raised the
@@ -403,6 +409,11 @@ at -1.5 g, and main_tt missed with a density of 0.230 against 0.307 while the ma
 nodes in the first period after the clear. In the 300-period run at tt and -1.5 g (``signoff sim`` of
 the loop bench, schematic, before the stacked switches) the density came to 0.315 against 0.307, the
 swing margin to 0.332 V and the excursion to 0.77 nm.
+
+The first sign-off run with the stacked switches, the chopper and the new front end together (commit
+243533f, in a clean clone) stopped its ss_cold run at +1 g with "timestep too small" at 62.54 us,
+half tick 1.3 of period 123, where the dump ends and the precharge switches close; every earlier stop
+had come at a comparator decision. The cause is not found yet, and the run stands as unmet.
 
 The project's goals on loop and power-up figures were never judged: signoff's goals read only the
 figures of [[spec]] rows, and it runs no bench that no row uses, so the power-up bench did not run at

@@ -148,8 +148,8 @@ plan and the specification, with no simulation.
      - Phase driver into the logic, smaller shifters, code complements from the logic, solver
        settings chosen against a reference run.
      - loop bench prints mos_devices, iterations_per_period, accepted_per_period and cpu_loop_min;
-       doc/simulation_budget.rst records them. Exists. The reference run for the solver settings is not
-       made yet.
+       doc/simulation_budget.rst records them, and the 300-period reference run at reltol 1e-3 and
+       trtol 7 gave the same density as the bench's settings (0.315 both). Exists.
    * - R21
      - vcm_fe is kicked by about 50 mV every period.
      - minor
@@ -174,7 +174,8 @@ plan and the specification, with no simulation.
      - The device budget was below what the revised block list needs.
      - serious
      - A cap of 360 PSP devices.
-     - loop bench (mos_devices, 327). Exists.
+     - loop bench (mos_devices) and tests/test_cells.py, which holds the cap: 352 with the stacks, the
+       precharge and the chopper. Exists.
    * - R25
      - The bench clock sets a floor of accepted points.
      - serious

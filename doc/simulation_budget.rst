@@ -11,9 +11,12 @@ Deck
 
 The logic drives every switch phase with its complement, holds the bit register and gates the held
 bit, so the phase driver, the code inverters and the comparator's register are gone. The logic runs
-as a Verilator model through d_cosim. The bench clock is an analog pulse through 500 ohm into an
-adc_bridge; an event-driven clock was tried and dropped (doc/design_notes.rst, Simulation time). Each logic output reaches its cell through
-a dac_bridge with 300 ps edges and 1.5 kohm, as a kit buffer would. The solver runs gear with
+as a Verilator model through d_cosim, behind a wrapper that splits its 53 outputs into ports of 32 bits
+at most, the widest that ngspice's shim reads. The bench clock is an analog pulse through 500 ohm into an
+adc_bridge; an event-driven clock was tried and dropped (doc/design_notes.rst, Simulation time). The
+comparator's decision enters through its own bridge, whose levels of 0.3 and 0.7 of vdd hold the last
+decision in between. Each logic output reaches its cell through a dac_bridge with 300 ps edges and
+1.5 kohm, as a kit buffer would. The solver runs gear with
 reltol 2e-3, trtol 20 for the whole circuit (``set xtrtol=20``), ``rshunt`` of 1e12 ohm and a 10 ns
 largest step.
 

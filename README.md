@@ -9,15 +9,16 @@ target is ±2 g full scale at 2 MHz sampling, a 250 Hz band and 6 ug/rtHz total 
 
 ```
  rotor    o<--[excitation]<------------------------ sns ---------------------+
- stator_p o<->[fb_switch]--sum_p--+-------------------+                      |
+ stator_p o<->[fb_switch]--sum_p--+-------------------+                      |  chopped
  stator_n o<->[fb_switch]--sum_n--+ frontend          |--A, CDS-->[integrator1]--B-->[integrator2]
-                ^  ^  ^   excb -->| ota, C_REF, C_INT |--C, CDS------------------------>|   |
-     [level_shifter] x3           +-------------------+          D (bit change) ^    E ^   |
-     [level_shifter_bbm] x2 (pull-ups, interlocked)                             +-----+   |
-                ^ up, dn, iso and complements                                             |
+           stacked, ^  ^  ^  excb>| ota_fe, C_REF,    |--C, CDS------------------------>|   |
+           pre ->vpre  |  |       | C_INT             |          D (bit change) ^    E ^   |
+     [level_shifter] x3           +-------------------+                         +-----+   |
+     [level_shifter_bbm] x2 (pull-ups, interlocked)                                       |
+                ^ up, dn, iso and complements; pre straight to fb_switch                  |
  clk o--[logic: sequencer, bit register, phase gating]<-- decision --[comparator, SR latch]<+
-                | every switch phase and complement, trim codes and complements      bit o
- ibias o--[bias]--> ota bias, vcm_fe, vcm_int, HV gate rails
+                | every switch phase and complement, chop, trim codes and complements  bit o
+ ibias o--[bias]--> ota bias, vcm_fe, vcm_int, vpre, stack rails vpr and vnr, HV gate rails
 ```
 
 ## Results
