@@ -415,6 +415,12 @@ The first sign-off run with the stacked switches, the chopper and the new front 
 half tick 1.3 of period 123, where the dump ends and the precharge switches close; every earlier stop
 had come at a comparator decision. The cause is not found yet, and the run stands as unmet.
 
+In the same run the power bench, now with the static start and the logic's new outputs, stopped with
+"timestep too small" on the kit-cell flop's node held_bit at 1.27 us, half tick 16 of the first
+period. The same deck at reltol 2e-3, the loop bench's setting, ran past that point, and so did it
+without the start's charge pulse (design runs of the sign-off deck, edited by hand), so the power
+bench now runs at reltol 2e-3.
+
 The project's goals on loop and power-up figures were never judged: signoff's goals read only the
 figures of [[spec]] rows, and it runs no bench that no row uses, so the power-up bench did not run at
 all. They are now [[spec]] rows of the project's own configuration.
