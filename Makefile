@@ -2,8 +2,9 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 ACCEL_G ?= -1.5
-# cores for `signoff run`; empty leaves its own default
-JOBS ?=
+# runs at once for `signoff run`: two over the cores, so the eight loop runs and the power bench
+# share the machine in one round
+JOBS ?= $(shell echo $$(( $$(nproc) + 2 )))
 
 .PHONY: all deps build unit signoff test loop crossed clean
 

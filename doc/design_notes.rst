@@ -413,7 +413,19 @@ swing margin to 0.332 V and the excursion to 0.77 nm.
 The first sign-off run with the stacked switches, the chopper and the new front end together (commit
 243533f, in a clean clone) stopped its ss_cold run at +1 g with "timestep too small" at 62.54 us,
 half tick 1.3 of period 123, where the dump ends and the precharge switches close; every earlier stop
-had come at a comparator decision. The cause is not found yet, and the run stands as unmet.
+had come at a comparator decision. The cause is not found yet.
+
+Four other runs of that sign-off run (tt at -1.5 g and the three mismatch samples) stopped at 16.95,
+88.45, 144.46 and 29.45 us, each 1.78 to 1.88 ns after the clock edge of half tick 28, as every
+earlier stop at a decision had. That instant is where the latch's output crosses the decision bridge's
+level while the latch is still regenerating. The tt run's deck with 10 kohm and 100 fF between the
+latch and the bridge ran past its stop (design run of the sign-off deck, edited by hand); the logic
+reads the decision only at the period's start, so the bench now has that RC at the logic's input.
+In the next sign-off run (commit 216140e) the tt run at +1 g still stopped 1.8 ns after a half tick 28,
+at 34.45 us, with ngspice naming the node decision, so the RC moved the stop and did not remove it.
+The stops began when trtol went from 7 to 20 (sign-off run of 9818f30), and the reference run at
+reltol 1e-3 and trtol 7 ran its 300 periods through; trtol 7 at reltol 2e-3 has not yet been run over
+300 periods, and it costs about 1.5 times the iterations (doc/simulation_budget.rst).
 
 In the same run the power bench, now with the static start and the logic's new outputs, stopped with
 "timestep too small" on the kit-cell flop's node held_bit at 1.27 us, half tick 16 of the first

@@ -180,9 +180,9 @@ plan and the specification, with no simulation.
      - The bench clock sets a floor of accepted points.
      - serious
      - Count iterations and CPU, not points; save on devices, instants and settings.
-     - The loop bench prints its iterations and points a period: 2098 to 2171 iterations and about
-       630 accepted points in the sign-off run of 9818f30 (schematic). An event-driven clock saved
-       23% of the iterations but stopped runs, so the clock stays analog. Exists.
+     - The loop bench prints its iterations and points a period: 2192 iterations and 639 accepted
+       points at ss_hot in the sign-off run of 216140e (schematic, 352 devices). An event-driven clock
+       saved 23% of the iterations but stopped runs, so the clock stays analog. Exists.
    * - R26
      - The stators' recharge would kick vcm_fe.
      - serious
@@ -223,4 +223,4 @@ plan and the specification, with no simulation.
      - Pull-up enable interlocked at the HV side with the shifted iso and pull-down gates
        (level_shifter_bbm).
      - loop bench (sum_peak_v, held by the project's row loop_summing_peak at the sg13_lv rating of
-       1.65 V): 0.66 V at ss_cold and 0.60 V at ss_hot in 300-period runs. Exists.
+       1.65 V): 0.60 V at ss_hot in the 300-period run of the sign-off run of 216140e. Exists.

@@ -30,7 +30,7 @@ largest step.
    * - PSP devices in dilate_loop
      - 573
      - 360 at most
-     - 327 (loop bench, ``mos_devices``)
+     - 352 with the stacks, the precharge and the chopper (loop bench, ``mos_devices``)
    * - phase driver devices
      - 128
      - none
@@ -50,12 +50,14 @@ largest step.
    * - Newton iterations a period
      - 4900
      - 2300 at most
-     - 2098 to 2171 (sign-off run of 9818f30, ``iterations_per_period``)
+     - 2194 to 2279 over the three runs that finished in the sign-off run of 243533f
+       (``iterations_per_period``)
    * - CPU minutes, 300 periods, ss_cold
      - 214
      - 60, never over 70
-     - 45.1 with eight runs sharing the 8 cores (sign-off run of 9818f30, ``cpu_loop_min``); not yet
-       measured alone
+     - 35.8 with four to ten runs sharing the 8 cores (``signoff sim`` of the loop bench at ss_cold
+       with the stacks, before the chopper and the new front end, ``cpu_loop_min``); 37.2 to 38.0 at
+       the other corners in the sign-off run of 243533f; not yet measured alone
 
 Solver settings
 ---------------
@@ -100,19 +102,17 @@ decisions by a period, with the same count of ones.
 Whole runs
 ----------
 
-The sign-off run of commit 9818f30 in a clean clone ran the eight loop runs together on 8 cores, with
-the deck above. Four finished 300 periods: ss_cold and ss_hot at +1 g, tt at -1.5 g and mismatch sample
-2 at tt, each in 43.6 to 45.1 CPU minutes with 2098 to 2171 iterations and about 630 accepted points a
-period. The loop bench's minutes are 68, 1.5 times the ss_cold run; that run shared the machine, so
-the figure alone on the machine will be lower. The whole sign-off run took 56.5 minutes.
-
-The other four runs (tt and ff_cold at +1 g, mismatch samples 1 and 3) stopped with "timestep too
-small" at 75, 15, 75 and 54 us, each at half tick 28, where cmp rises and the comparator's output,
-which enters the logic through an adc_bridge, switches in under 0.4 ns. With the same deck and
-hysteresis in the bridge (0.3 and 0.7 of vdd), the ff_cold run ran to 18 us and the tt run at +1 g
-to 78 us, each past the instant where it had stopped (design runs of the sign-off decks, edited by
-hand). At ff_cold, reltol 1e-3 with trtol 20, and reltol 2e-3 with trtol 7, also ran through 18 us,
-at 2713 and 2969 iterations a period.
+In the sign-off run of commit 9818f30 four of the eight runs stopped with "timestep too small" at half
+tick 28, and all of that run's loop figures are void, because the shim then passed wrong trim codes
+(doc/design_notes.rst, Logic and cosimulation). In the sign-off run of commit 243533f, with the codes
+mended, the stacked switches, the chopper and the new front end, the runs at tt, ss_hot and ff_cold
+finished in 37.2 to 38.0 CPU minutes with six runs sharing the 8 cores; four stopped 1.78 to 1.88 ns
+after the clock edge of half tick 28, and ss_cold stopped at half tick 1.3 of period 123. The RC at the
+logic's decision input and the power bench's reltol that came of it are in doc/design_notes.rst. The
+loop bench's minutes stay at 68: no ss_cold run of the present deck has been timed alone.
+In the sign-off run of commit 216140e, with that RC and ten runs sharing the 8 cores, ss_hot finished
+its 300 periods in 37.5 CPU minutes at 2192 iterations a period, and the runs at tt, ss_cold, ff_cold and
+-1.5 g stopped at a comparator decision.
 
 Reference run
 -------------

@@ -23,47 +23,60 @@ target is ±2 g full scale at 2 MHz sampling, a 250 Hz band and 6 ug/rtHz total 
 
 ## Results
 
-All figures are from schematic simulations with estimated wire loads; no block is drawn yet. The
-runs are `signoff sim signoff/dilate_loop.toml BENCH --corner CORNER`, except where a row names
-another run. Open rows are listed in `signoff/pending` with their reasons.
-
-Block rows, `signoff sim signoff/dilate_loop.toml BENCH --corner CORNER` and the sign-off run of commit
-9818f30 in a clean clone (the same figures):
+All figures are from schematic simulations with estimated wire loads; no block is drawn yet. They come
+from the sign-off run of commit 216140e in a clean clone (`.ci/run`, SIGNOFF FAIL), except where a row
+names another run. Open rows are listed in `signoff/pending` with their reasons.
 
 | Row (limit) | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|
-| ota_pm_cds (≥ 55 deg) | 85.2 | 84.8 | 83.0 | 85.3 | ota_ac |
-| ota_pm_int (≥ 55 deg) | 90.0 | 89.9 | 85.2 | 89.7 | ota_ac |
-| integrator_pm (≥ 55 deg) | 80.9 | 81.6 | 80.4 | 79.8 | ota_ac |
-| fe_settling (≤ 0.1 %), `signoff sim` of commit 0d16e62 | 0.0239 | 0.182 | 0.0322 | 0.0018 | settle |
-| electronic_noise (≤ 3 ug/rtHz, ss_hot), an estimate from .noise | 2.57 | 3.06 | | | noise |
-| power (≤ 3 mW, tt): 1.71 core, 0.28 feedback rail, cycles 4 to 11 of 12 | 1.99 | | | | power |
-| feedback acceleration a_fb (g), feedback-path run | 3.887 | 3.201 | 4.623 | 4.637 | loop |
+| ota_pm_cds (≥ 55 deg) | 85.3 | 85.1 | 83.3 | 85.4 | ota_ac |
+| ota_pm_int (≥ 55 deg) | 82.8 | 83.6 | 82.9 | 83.3 | ota_ac |
+| integrator_pm (≥ 55 deg) | 66.4 | 68.9 | 67.7 | 66.1 | ota_ac |
+| DC gain, front end (dB; plan 66) | 42.1 | 36.0 | 42.5 | 44.6 | ota_ac |
+| DC gain, integrator1 (dB; plan 66) | 72.2 | 67.7 | 72.5 | 75.2 | ota_ac |
+| DC gain, integrator2 (dB; plan 66) | 72.5 | 68.6 | 72.9 | 75.4 | ota_ac |
+| fe_settling (≤ 0.1 %) | 0.0493 | 0.327 | 0.0851 | 0.00161 | settle |
+| sense step alone (%) | 0.0834 | 0.421 | 0.114 | 0.0103 | settle |
+| vcm_fe excursion (mV; plan 5) | 5.49 | 4.72 | 4.35 | 6.16 | settle |
+| fe_settling_4mhz, stretch (%) | 2.93 | 6.48 | 2.72 | 0.886 | settle |
+| electronic_noise (≤ 3 ug/rtHz, ss_hot), an estimate from .noise | | 2.749 | | | noise |
+| a_fb (g), feedback-path run | 3.668 | 3.027 | 4.360 | 4.370 | loop |
+| largest HV gate and drain stress, VGS / VDS, feedback-path run (V) | 2.94 / 2.94 | 2.64 / 2.66 | 3.08 / 3.14 | 3.25 / 3.25 | loop |
+| power (≤ 3 mW, tt) | stopped | | | | power |
 
-Whole loop on transistors, 300 periods from reset with the mass at rest at x = 0, in the sign-off run of
-9818f30 (the loop bench at +1 g, main_tt at -1.5 g):
+The power bench stopped with "timestep too small" at 2.24 us on a node of the kit-cell logic; with the
+stacked switches alone it drew 2.085 mW at tt (1.774 core, 0.311 feedback rail, `signoff sim` of the
+power bench). The integrators' ota reaches 66 dB at every corner; the front end's does not (R17,
+doc/design_review.rst). The noise figure is an estimate from .noise: each stage's spectrum is counted in
+the band as the sampling leaves it, and integrator1 is chopped.
 
-| Run | density (reference) | density error (≤ 0.03) | swing margin (≥ 0.2 V) | excursion | CPU min |
-|---|---|---|---|---|---|
-| ss_cold, +1 g | 0.605 (0.608) | 0.003 | 0.319 | 1.3 nm | 45.1 |
-| ss_hot, +1 g | 0.675 (0.656) | 0.019 | 0.301 | 3.2 nm | 44.5 |
-| tt, -1.5 g (main_tt) | 0.230 (0.307) | 0.077 | 0.099 | 16.7 nm | 43.6 |
-| tt mismatch sample 2, +1 g | 0.605 (0.629) | 0.024 | 0.277 | 6.9 nm | 43.6 |
-| tt, +1 g; ff_cold; samples 1 and 3 | stopped with "timestep too small" at a comparator decision | | | | |
+Whole loop on transistors, 300 periods from the static start (the mass at rest at x = 0 and integrator1
+at its static value), in the same sign-off run (the loop bench at +1 g, main_tt at -1.5 g):
 
-The loop holds its density at both slow corners. At -1.5 g the integrators, started from reset, have
-not reached the level that the input needs before the window opens, and the mass swings out to 16.7 nm
-and back (below), so main_tt is missed; starting each run from the loop's static state is the planned
-fix. Four of the eight runs stopped with "timestep too small" at the instant the comparator decides.
-The loop has 327 devices and took about 2100 Newton iterations a period; the CPU minutes were measured
-with eight simulations sharing the 8 cores (doc/simulation_budget.rst).
+| Run | density (reference) | density error (≤ 0.03) | swing margin (≥ 0.2 V) | excursion (nm) | HV VGS / VDS (V) | iterations a period | CPU min |
+|---|---|---|---|---|---|---|---|
+| tt, +1 g | stopped at 34.45 us, timestep too small | | | | | | |
+| ss_hot, +1 g | 0.665 (0.665) | 0.0002 | 0.339 | 1.62 | 2.62 / 2.62 | 2192 | 37.5 |
+| ss_cold, +1 g | stopped at 98.46 us, timestep too small | | | | | | |
+| ff_cold, +1 g | stopped at 82.96 us, timestep too small | | | | | | |
+| tt, -1.5 g (main_tt) | stopped at 107.45 us, timestep too small | | | | | | |
+| tt mismatch sample 1, +1 g | 0.64 (0.636) | 0.0037 | 0.296 | 3.44 | 2.93 / 2.93 | 2257 | 35.4 |
+| tt mismatch sample 2, +1 g | 0.635 (0.636) | 0.0013 | 0.312 | 0.59 | 2.92 / 2.92 | 2258 | 35.2 |
+| tt mismatch sample 3, +1 g | 0.64 (0.636) | 0.0037 | 0.338 | 0.30 | 2.92 / 2.92 | 2250 | 36.1 |
 
-![the loop at tt and -1.5 g, sign-off run of 9818f30, plotted by benches/loop.py](doc/loop_tt_m1g5.png)
+The four runs that finished (ss_hot and the three mismatch samples) hold the density within 0.0037 of
+the reference and keep at least 0.296 V from the rails, so whole_loop_mismatch is met. The other four
+stopped with "timestep too small" about 1.8 ns after a comparator decision; the stops and what was tried
+are in doc/design_notes.rst (Simulation time). In an earlier sign-off run of the same design without the
+RC at the logic's decision input (commit 243533f), tt, ss_hot and ff_cold finished with density errors
+of 0.0037, 0.0002 and 0.0006. Before the stacked switches, main_tt was met at tt and -1.5 g with a
+density of 0.315 against 0.307 and a swing margin of 0.332 V (`signoff sim` of the loop bench at
+3e4bb82). The loop has 352 devices; the CPU minutes were measured with ten simulations sharing the 8
+cores (doc/simulation_budget.rst).
 
-The noise figure is an estimate: ngspice has no periodic noise analysis, so each of the two samples of
-the output CDS is taken from .noise in its own static configuration and folded into the band below
-1 MHz. Rows of the model, the trim, the logic's own bench and flow, and the drawn front end are not
-built yet.
+![the loop at ss_hot and +1 g, sign-off run of 216140e, plotted by benches/loop.py](doc/loop_ss_hot_p1g.png)
+
+Rows of the model, the trim, the logic's own bench and flow, and the drawn front end are not built yet.
 
 ## Set-up and use
 
@@ -74,18 +87,20 @@ OpenVAF, Icarus Verilog, Verilator and Yosys on the path.
     make loop     # the whole loop at typical (-1.5 g, ACCEL_G=1 for the other sign): density and build/loop.png
     make test     # builds everything, runs the unit tests and `signoff run` on every configuration, prints signoff/pending
 
-At +1 g the tt run stops with "timestep too small" at 75 us, as in the table above.
 `.ci/run` checks that the tools are installed and calls `make test`. Both targets install the Python
-packages that the benches import (pytest, matplotlib) first.
+packages that the benches import (pytest, matplotlib) first. `signoff run` gets two runs more than
+the machine has cores (`JOBS`), so that the eight loop runs and the power bench share the machine in
+one round. `make crossed` runs each block's shortest bench at the crossed corners, outside CI, and
+writes doc/crossed_corners.rst.
 
 ## Contents
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top subcircuit dilate_loop |
-| benches/ | ngspice decks and the command benches (loop, power) with their measurements |
+| benches/ | ngspice decks, the command benches (loop, power), their measurements, the cosimulation wrapper and the crossed-corner sweep |
 | rtl/ | the logic in SystemVerilog, its pin order, its Yosys script and the gate-to-SPICE converter |
 | model/ | the cycle-level study that set the coefficients A to E |
 | signoff/ | the sign-off configuration, the copied limits and the pending list |
 | tests/ | unit tests of the measurements, the logic and the converter, test cases and the planted faults |
-| doc/ | loop signs, design review, design notes and the loop's simulation budget |
+| doc/ | loop signs, design review, design notes, the loop's simulation budget and the loop plot |
