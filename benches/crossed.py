@@ -29,7 +29,7 @@ CORNERS = [
 
 # bench, its settings, and the figures the table shows
 BENCHES = [
-    ("settle", {"at": "fs_mhz=2"}, ["error_pct", "sum_low_v"]),
+    ("settle", {"at": "fs_mhz=2"}, ["error_pct"]),
     ("ota_ac", {}, ["pm_cds_deg", "pm_int_deg", "pm_integrator_deg"]),
     ("noise", {}, ["accel_ug_rthz"]),
     ("loop", {"at": "accel_g=1", "LOOP_CYCLES": "0"},
