@@ -76,6 +76,10 @@ cores (doc/simulation_budget.rst).
 
 ![the loop at ss_hot and +1 g, sign-off run of 216140e, plotted by benches/loop.py](doc/loop_ss_hot_p1g.png)
 
+At the crossed corners (`make crossed`, doc/crossed_corners.rst, commit 73cceb2) every short bench ran, and
+two rows missed: electronic_noise (3.111 ug/rtHz with ff devices at 1.08 V and 85 C) and fe_settling
+(0.183% with ss devices and fast passives).
+
 Rows of the model, the trim, the logic's own bench and flow, and the drawn front end are not built yet.
 
 ## Set-up and use
