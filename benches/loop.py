@@ -23,6 +23,8 @@ CYCLES = int(os.environ.get("LOOP_CYCLES", "300"))
 WINDOW = 200
 SWING_FROM = 10
 RESET_NS = 1000.0
+# the logic's reset releases a quarter tick after a clock edge, clear of both edges
+RELEASE_NS = RESET_NS + 7.8
 RAMP_NS = 200.0
 CINT_CODE = 44   # 2.3 pF + 44 x 38.6 fF = 4.0 pF, the nominal sensor's code
 CFB_CODE = 3     # (3 + 1) x 5 fF
@@ -294,7 +296,7 @@ def kick_line(env, start_v1):
 def period_start(env):
     """The first rising clock edge after reset releases, where the first period starts."""
     tick = 1e-6 / env["fs_mhz"] / TICKS
-    release = (RESET_NS + 7.8) * 1e-9
+    release = RELEASE_NS * 1e-9
     edges = int((release - tick / 2) / tick) + 1
     return tick / 2 + edges * tick
 
@@ -343,8 +345,7 @@ def loop_deck(env, cycles, saved, sequencer="cosim", accel_g=None, start_v1=None
         "ibench vdd ibias 10u",
         f"vclock clock_source 0 pulse(0 {vdd} {tick / 2:.6g} 0.2n 0.2n {tick / 2 - 0.2e-9:.6g} {tick:.6g})",
         "rclock clock_source clk 500",
-        # reset releases a quarter tick after a clock edge, clear of both edges
-        f"vreset reset_source 0 pwl(0 0 {RESET_NS + 7.8}n 0 {RESET_NS + 8}n {vdd})",
+        f"vreset reset_source 0 pwl(0 0 {RELEASE_NS}n 0 {RELEASE_NS + 0.2}n {vdd})",
         "rreset reset_source rst_n 1k",
         code_sources("cint", CINT_CODE, pins.CINT_BITS, vdd),
         code_sources("cfb", CFB_CODE, pins.CFB_BITS, vdd),

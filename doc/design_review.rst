@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. Each finding below was
 worked as a concrete failing case and fixed in the plan. The last column names the test or run that
 covers the finding and says whether it exists yet. Cases S1 to S3 come from a second reading of the
-plan and the specification, with no simulation.
+plan and the specification, with no simulation. X1 is the check at the crossed corners that the ranges allow.
 
 .. list-table::
    :header-rows: 1
@@ -134,8 +134,9 @@ plan and the specification, with no simulation.
      - Faster closed loop, stators' recharge kept off the ota, faster CMFB, longer release interval.
      - settle bench (fe_settling, sense_alone_error_pct, no_sense_drift_pct, out_cm_low_no_sense_mv).
        Exists. The two-reference reset keeps the recharge off the OTA and rst releases at half tick 3;
-       the row is still missed at ss_hot, where the front end's closed-loop bandwidth is 9.9 MHz, and
-       the faster OTA and CMFB are not built yet.
+       the front end's CMFB capacitors are three times larger. In the sign-off run of 216140e
+       (schematic) the error is 0.049, 0.327, 0.085 and 0.0016% at tt, ss_hot, ss_cold and ff_cold,
+       so the row is still missed at ss_hot, where the closed-loop bandwidth is 9.9 MHz.
    * - R19
      - ota_ac measured copies of the loops, not the cells.
      - serious
@@ -154,7 +155,9 @@ plan and the specification, with no simulation.
      - vcm_fe is kicked by about 50 mV every period.
      - minor
      - A buffer, or decoupling for under 5 mV.
-     - settle bench (vcm_fe_excursion_mv). vcm_fe has 60 pF. Exists.
+     - settle bench (vcm_fe_excursion_mv). vcm_fe has 120 pF and moved 5.5, 4.7, 4.4 and 6.2 mV a
+       period at tt, ss_hot, ss_cold and ff_cold in the sign-off run of 216140e (schematic), so the
+       5 mV aim is missed at tt and ff_cold. Exists.
    * - R22
      - A pull-up can turn on while vhv ramps before vdd.
      - serious
@@ -224,3 +227,11 @@ plan and the specification, with no simulation.
        (level_shifter_bbm).
      - loop bench (sum_peak_v, held by the project's row loop_summing_peak at the sg13_lv rating of
        1.65 V): 0.60 V at ss_hot in the 300-period run of the sign-off run of 216140e. Exists.
+   * - X1
+     - The locked corners never cross slow devices with the lowest feedback rail, fast devices with
+       low supply and heat, or devices against passives.
+     - serious
+     - Run each block's shortest bench once at seven crossings, outside CI.
+     - ``make crossed`` (benches/crossed.py, doc/crossed_corners.rst), run on commit 73cceb2 on the
+       schematic: electronic_noise 3.111 ug/rtHz with ff devices at 1.08 V and 85 C and fe_settling
+       0.183% with ss devices and bcs passives are missed and listed in signoff/pending. Exists.
