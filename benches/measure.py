@@ -361,3 +361,88 @@ def solver_counts(log_text):
         except ValueError:
             raise MeasureError(f"'{label} = {found[-1]}' is not a count") from None
     return counts
+
+
+def square_difference_integral(times, first, second, start, stop):
+    """Integral of first^2 - second^2 from start to stop, with the window inside the record."""
+    if len(first) != len(times) or len(second) != len(times):
+        raise MeasureError("waveforms and times differ in length")
+    if not (times[0] <= start < stop <= times[-1]):
+        raise MeasureError(f"window {start} to {stop} not inside the record")
+    return integrate_square_difference(times, first, second, start, stop)
+
+
+def pulse_area_figures(areas):
+    """Mean area of each bit value, their relative difference and the spread within a bit value.
+
+    `areas` maps the bits 1 and 0 to the areas of their pulses.  The difference is
+    (mean of 1 - mean of 0) over the mean of both means, and the spread is the
+    largest (max - min) of either bit value over the same mean, both in percent.
+    """
+    if set(areas) != {0, 1}:
+        raise MeasureError(f"pulse areas for bits {sorted(areas)}, both 0 and 1 needed")
+    for bit, values in areas.items():
+        if not values:
+            raise MeasureError(f"no pulse of bit {bit}")
+        for value in values:
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+                raise MeasureError(f"pulse area {value!r} of bit {bit} is not a positive number")
+    means = {bit: sum(values) / len(values) for bit, values in areas.items()}
+    centre = (means[1] + means[0]) / 2
+    difference = 100 * (means[1] - means[0]) / centre
+    spread = 100 * max(max(values) - min(values) for values in areas.values()) / centre
+    return means[1], means[0], difference, spread
+
+
+def gate_drive(gate, drain, source, channel):
+    """Gate drive of a MOS towards conduction, from whichever terminal gives the more.
+
+    An nMOS takes its gate over the lower of drain and source, a pMOS the higher
+    of them over its gate.
+    """
+    if not (len(gate) == len(drain) == len(source)) or not gate:
+        raise MeasureError("gate, drain and source waveforms differ in length or are empty")
+    if channel == "n":
+        return [g - min(d, s) for g, d, s in zip(gate, drain, source)]
+    if channel == "p":
+        return [max(d, s) - g for g, d, s in zip(gate, drain, source)]
+    raise MeasureError(f"channel {channel!r} is neither n nor p")
+
+
+def on_intervals(times, drive, threshold):
+    """(start, end) of every stretch where drive exceeds threshold, cut at the record's ends."""
+    if len(times) != len(drive) or len(times) < 2:
+        raise MeasureError("drive and times differ in length or are too short")
+    intervals = []
+    start = times[0] if drive[0] > threshold else None
+    for index in range(1, len(times)):
+        was, now = drive[index - 1] > threshold, drive[index] > threshold
+        if was == now:
+            continue
+        fraction = (threshold - drive[index - 1]) / (drive[index] - drive[index - 1])
+        crossing = times[index - 1] + fraction * (times[index] - times[index - 1])
+        if now:
+            start = crossing
+        else:
+            intervals.append((start, crossing))
+            start = None
+    if start is not None:
+        intervals.append((start, times[-1]))
+    return intervals
+
+
+def interval_gap(first, second):
+    """Smallest gap between any interval of one list and any of the other.
+
+    A negative gap is an overlap of that length.  Returns (gap, first's interval,
+    second's interval).
+    """
+    if not first or not second:
+        raise MeasureError("a switch that is never on has no gap to judge")
+    worst = None
+    for one in first:
+        for other in second:
+            gap = max(one[0], other[0]) - min(one[1], other[1])
+            if worst is None or gap < worst[0]:
+                worst = (gap, one, other)
+    return worst
