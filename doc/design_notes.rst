@@ -351,6 +351,24 @@ followed other phases in every cosimulated loop run (cfb3b followed up_p, in a l
 Verilator model of commit 70c9bfd). The outputs above the first 32 now leave by a second port, out_top,
 and the loop bench takes the shim's port order from the headers that vlnggen writes.
 
+Pulse-area bench
+----------------
+
+The pulse-area bench (doc/pulse_area.rst) first drove the feedback path from the logic by d_cosim, as
+the loop bench does, with the supplies at DC. At ff_cold its operating point failed ("timestep too
+small" at vgp), because d_cosim holds every output low at the operating point, so each level shifter
+saw both inputs low and had no state. Started from zero with the supplies ramped, it ran, but vcm_fe
+rose with a time constant of about 1 us after the ramp (0.20 V when the loop's reset releases at
+1 us and 0.32 V at 3 us, tt), so the other stator's float level at half tick 16 moved the first pulses'
+areas by up to 0.02%. The cosimulated logic also placed single edges late. In design runs of the bench
+at tt one pulse of six came out 0.024% low, and 0.036% low with a 1 ps clock edge in place of 0.2 ns,
+where iso and that pulse's pull-up moved 0.09 ns late against every other period; with xtrtol 7 another
+pulse came out 0.018% low. Such an error is as large as the spread the bench must resolve, and the loop
+bench's logic has it too. The logic now runs alone in Icarus and its edges,
+checked to lie on the half ticks, drive the path as sources with the cosimulation's delay, ramp and
+resistance, from an operating point. The spread fell from 0.025% to 0.004% at tt and each run takes
+about half the CPU time.
+
 First-cut sequencer, phase driver and comparator
 ------------------------------------------------
 

@@ -41,9 +41,9 @@ plan and the specification, with no simulation. X1 is the check at the crossed c
      - serious
      - Bit register loaded at dump, held for the whole period, non-overlap after it. The register and
        the gating of the held bit are now in the logic.
-     - loop bench's feedback-path run (a_fb from both bit values); tests/test_sequencer.py (the held bit
-       steers exactly one pulse of 16 half ticks a period). A bench of equal pulse areas and
-       pull-up/pull-down overlap per electrode is not built yet.
+     - pulse_area bench at every corner (pulse_area_diff, pulse_area_spread, pulse_overlap, pulse_gap;
+       doc/pulse_area.rst); loop bench's feedback-path run (a_fb from both bit values);
+       tests/test_sequencer.py (the held bit steers exactly one pulse of 16 half ticks a period). Exist.
    * - R5
      - sns overlapped fb, and C_REF returned with the stators isolated.
      - serious
