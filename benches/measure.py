@@ -4,6 +4,7 @@ Every function raises MeasureError on input that it cannot use, so that a
 bench never prints a figure made from a missing or garbled record.
 """
 
+import cmath
 import math
 import re
 
@@ -361,3 +362,90 @@ def solver_counts(log_text):
         except ValueError:
             raise MeasureError(f"'{label} = {found[-1]}' is not a count") from None
     return counts
+
+
+def voltage_return(driven, injected):
+    """Middlebrook's voltage ratio -v_x / v_y, where the series source sets v_y = v_x + injected."""
+    if injected == 0:
+        raise MeasureError("no voltage injected")
+    load = driven + injected
+    if load == 0:
+        raise MeasureError("load side at zero")
+    return -driven / load
+
+
+def current_return(into_load, injected):
+    """Middlebrook's current ratio i_x / i_y, where i_y of the injected current enters the load side."""
+    if injected == 0:
+        raise MeasureError("no current injected")
+    if into_load == 0:
+        raise MeasureError("no current into the load side")
+    return (injected - into_load) / into_load
+
+
+def middlebrook_loop_gain(voltage_ratios, current_ratios):
+    """Loop gain (Tv Ti - 1) / (Tv + Ti + 2) from the two injections at one break, point by point."""
+    if len(voltage_ratios) != len(current_ratios) or not voltage_ratios:
+        raise MeasureError("voltage and current injections differ in length or are empty")
+    gains = []
+    for voltage, current in zip(voltage_ratios, current_ratios):
+        denominator = voltage + current + 2
+        if denominator == 0:
+            raise MeasureError("injections give no loop gain")
+        gains.append((voltage * current - 1) / denominator)
+    return gains
+
+
+def phase_margin(frequencies, gains):
+    """(crossover frequency, phase margin in degrees) of a negative-feedback loop gain.
+
+    The crossover is the first fall through unity, interpolated in log frequency.  A
+    loop below unity at every frequency has no crossover and gives None; one that
+    starts below unity and rises through it is not judged here.  The phase
+    is followed from the lowest frequency, where it must lie within 90 degrees of
+    zero, or the loop is not negative feedback there.
+    """
+    if len(frequencies) != len(gains) or len(frequencies) < 2:
+        raise MeasureError("frequencies and gains differ in length or are too short")
+    for low, high in zip(frequencies, frequencies[1:]):
+        if not 0 < low < high:
+            raise MeasureError("frequencies are not positive and rising")
+    for gain in gains:
+        if gain == 0 or math.isnan(abs(gain)) or math.isinf(abs(gain)):
+            raise MeasureError("loop gain is zero or not finite")
+    if abs(gains[-1]) >= 1:
+        raise MeasureError(f"loop gain is still {abs(gains[-1]):.3g} at {frequencies[-1]:.3g} Hz")
+    if all(abs(gain) < 1 for gain in gains):
+        return None
+    if abs(gains[0]) < 1:
+        raise MeasureError(f"loop gain rises through unity above {frequencies[0]:.3g} Hz")
+    phases = [math.degrees(cmath.phase(gains[0]))]
+    if abs(phases[0]) > 90:
+        raise MeasureError(f"loop gain has {phases[0]:.1f} degrees at {frequencies[0]:.3g} Hz")
+    for gain in gains[1:]:
+        step = math.degrees(cmath.phase(gain)) - phases[-1]
+        phases.append(phases[-1] + (step + 180) % 360 - 180)
+    magnitudes = [20 * math.log10(abs(gain)) for gain in gains]
+    for index in range(1, len(gains)):
+        if magnitudes[index - 1] >= 0 > magnitudes[index]:
+            fraction = magnitudes[index - 1] / (magnitudes[index - 1] - magnitudes[index])
+            low, high = math.log10(frequencies[index - 1]), math.log10(frequencies[index])
+            crossover = 10 ** (low + fraction * (high - low))
+            phase = phases[index - 1] + fraction * (phases[index] - phases[index - 1])
+            return crossover, 180 + phase
+    return None
+
+
+def worst_margin(margins):
+    """Smallest phase margin of (frequency, margin) pairs; loops with no crossover (None) are passed over."""
+    found = [margin[1] for margin in margins if margin is not None]
+    if not found:
+        raise MeasureError("no loop crosses unity")
+    return min(found)
+
+
+def dc_gain_db(output, inputs):
+    """Gain in dB of a differential output over its input, at the sweep's lowest frequency."""
+    if inputs == 0 or output == 0:
+        raise MeasureError("output or input is zero")
+    return 20 * math.log10(abs(output / inputs))

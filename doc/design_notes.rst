@@ -86,6 +86,39 @@ integrated leakage noise (0.59 mV/rtHz at 1 Hz on its floating summing nodes, wh
 below 100 kHz each integrator's own summing-node spectrum stands in; the two agree within 2% from 10 Hz to
 1 MHz.
 
+Loop gain of the cells
+----------------------
+
+ota_ac first broke copies of the loops typed in beside the cells: a 10/10 um transmission gate where the
+front end resets through a 4 um nMOS, no C_INT in the reset loop, ideal loads that followed no capacitor
+corner, and an ideal servo that held each output common mode 40 to 60 mV from where the cell's CMFB puts
+it (R19). The bench (benches/ota_ac.py) now copies the frontend, integrator1 and integrator2 cells from
+the netlist that signoff supplies and changes only the ota's line in each, so that a probe sits at the
+ota's output pins and, inside a copy of the ota, between the CMFB capacitors and the sink gates. Every
+other switch and capacitor is the cell's own. The differential loop is broken at the pins and the
+common-mode loop at the CMFB node, because a break at the pins leaves the CMFB closed inside the ota.
+
+The chain (front end on both integrators, integrator2 on the comparator, with the excitation, the stacked
+switches and a sensor at rest) runs the sequencer's phases for four periods from the logic's reset, so
+each CMFB settles on its own switched capacitors, and then holds the gates of one half tick. The summing
+nodes and CMFB nodes, which only capacitors hold, keep the run's voltages through the operating point by
+inductors that are open in the sweep. Holding a CMFB node at a voltage opens the common-mode loop at DC,
+so the operating point moves with every millivolt by which the run differs from it. At first the front
+end's output landed 31 mV from the run's end in the reset phase at tt. vcm_fe, vcm_int and vcm_out, which
+are still recovering from their kicks on their decoupling, are now held at the run's values too, and the
+operating point starts from the run's voltages by ``.nodeset``, which brought it within 1 mV. The run
+fails if the operating point lands more than 10 mV from the run's end at any ota output. Every ``ac``
+repeats the operating point, which took source stepping (about 15 s each, 13 a phase) without the
+nodesets, so the sweeps have a deck of their own.
+
+After four periods the integrators' output common mode still moves by about 11 mV a period and the front
+end's by 4 mV (cm_step figures). From three to eight periods the sensed-sample phase at tt moved the
+margins by under 1 degree and the gains by under 0.3 dB (design runs of the bench), so the bench stays at
+four periods for its time. The front end's differential margin is above 90 degrees because the isolation
+switch separates the stators from the summing node at high frequency, so the feedback factor rises there.
+With rst closed its differential loop stays below unity (rst shorts the outputs), and pm_cds takes that
+phase's common-mode loop and the reset sample's two loops.
+
 Front-end settling
 ------------------
 
