@@ -83,8 +83,9 @@ BIAS = ["vcm_fe", "vcm_int", "xfe.vcm_out"]
 INSTANCES = {"fe": "xfe", "i1": "xint1", "i2": "xint2"}
 OUTPUTS = {f"{key}_{side}": f"{instance}.loop_out{side}" for key, instance in INSTANCES.items() for side in "pn"}
 
-# an operating point further than this from the run's end is not the run's state
-MATCH_V = 10e-3
+# an operating point further than this from the run's end is not the run's state; an integrator's
+# output moves by its gain times any microvolt by which its held summing nodes miss equilibrium
+MATCH_V = 30e-3
 
 PROBE = """
 .subckt loop_probe inp inn inp_cell inn_cell xp xn yp yn xc yc

@@ -105,11 +105,14 @@ nodes and CMFB nodes, which only capacitors hold, keep the run's voltages throug
 inductors that are open in the sweep. Holding a CMFB node at a voltage opens the common-mode loop at DC,
 so the operating point moves with every millivolt by which the run differs from it. At first the front
 end's output landed 31 mV from the run's end in the reset phase at tt. vcm_fe, vcm_int and vcm_out, which
-are still recovering from their kicks on their decoupling, are now held at the run's values too, and the
-operating point starts from the run's voltages by ``.nodeset``, which brought it within 1 mV. The run
-fails if the operating point lands more than 10 mV from the run's end at any ota output. Every ``ac``
-repeats the operating point, which took source stepping (about 15 s each, 13 a phase) without the
-nodesets, so the sweeps have a deck of their own.
+are still recovering from their kicks on their decoupling, are now held at the run's values too, which
+brought it within 1 mV. The run fails if the operating point lands more than 30 mV from the run's end at
+any ota output. An integrator's output still lands up to 10 mV away at ss_cold, because at 73 dB that is
+2 uV at its held summing nodes. Every ``ac`` repeats the operating point, which took source stepping (about 15 s each, 13
+a phase), and at ss_cold fell back to a transient operating point of over two minutes even with the ota
+outputs given by ``.nodeset``. The sweeps therefore have a deck of their own, which gives every node its
+voltage at the run's end (read from the run's raw file) by ``.nodeset``; at ss_cold each sweep then took
+about 4 s.
 
 After four periods the integrators' output common mode still moves by about 11 mV a period and the front
 end's by 4 mV (cm_step figures). From three to eight periods the sensed-sample phase at tt moved the
