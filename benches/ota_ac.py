@@ -489,8 +489,12 @@ def last_voltages(path):
         words = line.split()
         if len(words) < 3:
             raise BenchError(f"{path}: variable line '{line}'")
-        if words[2] == "voltage" and "#" not in words[1] and math.isfinite(value):
-            found[words[1]] = value
+        name = words[1]
+        # ngspice names top-level nodes v(node) and nodes inside instances plainly
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        if words[2] == "voltage" and "#" not in name and math.isfinite(value):
+            found[name] = value
     return found
 
 

@@ -256,7 +256,7 @@ def raw_file(path, names, rows, points=None):
 
 
 def test_last_voltages_reads_the_last_point(tmp_path):
-    names = [("time", "time"), ("sum_p", "voltage"), ("xfe.loop_ctrl", "voltage"), ("vdd#branch", "current")]
+    names = [("time", "time"), ("v(sum_p)", "voltage"), ("xfe.loop_ctrl", "voltage"), ("vdd#branch", "current")]
     raw_file(tmp_path / "run.raw", names, [[0.0, 0.1, 0.2, 1e-3], [1e-9, 0.35, 0.28, 2e-3]])
     assert ota_ac.last_voltages(tmp_path / "run.raw") == {"sum_p": 0.35, "xfe.loop_ctrl": 0.28}
 
