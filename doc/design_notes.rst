@@ -111,8 +111,8 @@ any ota output. An integrator's output still lands up to 10 mV away at ss_cold, 
 2 uV at its held summing nodes. Every ``ac`` repeats the operating point, which took source stepping (about 15 s each, 13
 a phase), and at ss_cold fell back to a transient operating point of over two minutes even with the ota
 outputs given by ``.nodeset``. The sweeps therefore have a deck of their own, which gives every node its
-voltage at the run's end (read from the run's raw file) by ``.nodeset``; at ss_cold each sweep then took
-about 4 s.
+voltage at the run's end (read from the run's raw file) by ``.nodeset``. The reference phase's sweep
+deck at ss_cold, with its operating point and 12 sweeps, then took 9 s.
 
 After four periods the integrators' output common mode still moves by about 11 mV a period and the front
 end's by 4 mV (cm_step figures). From three to eight periods the sensed-sample phase at tt moved the
