@@ -87,7 +87,7 @@ plan and the specification, with no simulation. X1 is the check at the crossed c
      - Integrator summing nodes at VDD/2 starve a PMOS input pair at ss_cold.
      - serious
      - Summing nodes at vcm_fe.
-     - ota_ac (integrator_pm, tail saturation margin of 163 mV at ss_cold). Exists. whole_loop_swing at
+     - ota_ac (integrator_pm, tail saturation margin of 151 mV at ss_cold on the cells' own loops). Exists. whole_loop_swing at
        ss_cold exists, with the runs not finishing yet.
    * - R13
      - A 0.5 ns sense edge pulls the summing nodes to -0.7 V.
@@ -124,10 +124,11 @@ plan and the specification, with no simulation. X1 is the check at the crossed c
      - 42 dB of OTA gain makes the readout gain move with corner.
      - serious
      - At least 66 dB in every instance at its own output common mode.
-     - ota_ac prints each instance's DC gain at its own output common mode. The integrators' ota has
-       regulated nMOS cascodes: 67.8 to 75.5 dB over the four corners. The front end keeps the first
-       cut's folded cascode (ota_fe) at 36.8 to 44.8 dB, because at its output of about 0.32 V the
-       regulated cascode starves (28.8 dB at ss_cold). Open for the front end.
+     - ota_ac prints each instance's DC gain at the output common mode that the cell's own CMFB
+       reaches in the chain (R19). The integrators' ota has regulated nMOS cascodes: 67.8 to 75.3 dB
+       over the four corners (``signoff sim`` of ota_ac on the cells, schematic). The front end keeps
+       the first cut's folded cascode (ota_fe) at 41.1 to 46.5 dB at its outputs of 0.38 to 0.45 V,
+       because there the regulated cascode starves (28.8 dB at ss_cold). Open for the front end.
    * - R18
      - The front end misses 0.1% settling at every corner.
      - serious

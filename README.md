@@ -29,12 +29,12 @@ names another run. Open rows are listed in `signoff/pending` with their reasons.
 
 | Row (limit) | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|
-| ota_pm_cds (≥ 55 deg) | 85.3 | 85.1 | 83.3 | 85.4 | ota_ac |
-| ota_pm_int (≥ 55 deg) | 82.8 | 83.6 | 82.9 | 83.3 | ota_ac |
-| integrator_pm (≥ 55 deg) | 66.4 | 68.9 | 67.7 | 66.1 | ota_ac |
-| DC gain, front end (dB; plan 66) | 42.1 | 36.0 | 42.5 | 44.6 | ota_ac |
-| DC gain, integrator1 (dB; plan 66) | 72.2 | 67.7 | 72.5 | 75.2 | ota_ac |
-| DC gain, integrator2 (dB; plan 66) | 72.5 | 68.6 | 72.9 | 75.4 | ota_ac |
+| ota_pm_cds (≥ 55 deg) | 94.4 | 96.7 | 97.2 | 92.5 | ota_ac on the cells, `signoff sim` of ca75bba |
+| ota_pm_int (≥ 55 deg) | 96.6 | 99.0 | 101.2 | 95.2 | ota_ac on the cells, `signoff sim` of ca75bba |
+| integrator_pm (≥ 55 deg) | 69.1 | 69.7 | 68.9 | 67.6 | ota_ac on the cells, `signoff sim` of ca75bba |
+| DC gain, front end (dB; plan 66) | 43.6 | 41.1 | 43.9 | 46.5 | ota_ac on the cells, `signoff sim` of ca75bba |
+| DC gain, integrator1 (dB; plan 66) | 72.2 | 67.8 | 73.2 | 75.3 | ota_ac on the cells, `signoff sim` of ca75bba |
+| DC gain, integrator2 (dB; plan 66) | 72.2 | 68.2 | 72.2 | 75.2 | ota_ac on the cells, `signoff sim` of ca75bba |
 | fe_settling (≤ 0.1 %) | 0.0493 | 0.327 | 0.0851 | 0.00161 | settle |
 | sense step alone (%) | 0.0834 | 0.421 | 0.114 | 0.0103 | settle |
 | vcm_fe excursion (mV; plan 5) | 5.49 | 4.72 | 4.35 | 6.16 | settle |
@@ -47,7 +47,10 @@ names another run. Open rows are listed in `signoff/pending` with their reasons.
 The power bench stopped with "timestep too small" at 2.24 us on a node of the kit-cell logic; with the
 stacked switches alone it drew 2.085 mW at tt (1.774 core, 0.311 feedback rail, `signoff sim` of the
 power bench). The integrators' ota reaches 66 dB at every corner; the front end's does not (R17,
-doc/design_review.rst). The noise figure is an estimate from .noise: each stage's spectrum is counted in
+doc/design_review.rst). The ota_ac rows come from the cells' own loops (benches/ota_ac.py), in five held
+phases after four periods of the chain's own phases, each DC gain at the output common mode that the
+cell's CMFB reached (front end 0.38 to 0.45 V, integrators 0.43 to 0.54 V). The tt column ran at f1b73d9,
+whose bench differs from ca75bba only in the nodesets that start its operating points. The noise figure is an estimate from .noise: each stage's spectrum is counted in
 the band as the sampling leaves it, and integrator1 is chopped.
 
 Whole loop on transistors, 300 periods from the static start (the mass at rest at x = 0 and integrator1
