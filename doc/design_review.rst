@@ -127,8 +127,9 @@ plan and the specification, with no simulation. X1 is the check at the crossed c
      - ota_ac prints each instance's DC gain at the output common mode that the cell's own CMFB
        reaches in the chain (R19). The integrators' ota has regulated nMOS cascodes: 67.8 to 75.3 dB
        over the four corners (``signoff sim`` of ota_ac on the cells, schematic). The front end keeps
-       the first cut's folded cascode (ota_fe) at 41.1 to 46.5 dB at its outputs of 0.38 to 0.45 V,
-       because there the regulated cascode starves (28.8 dB at ss_cold). Open for the front end.
+       the first cut's folded cascode (ota_fe): 41.1 to 46.5 dB at its outputs of 0.38 to 0.51 V. At the
+       first cut's output of about 0.32 V the regulated cascode starved (28.8 dB at ss_cold). Open for
+       the front end.
    * - R18
      - The front end misses 0.1% settling at every corner.
      - serious

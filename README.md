@@ -49,7 +49,7 @@ stacked switches alone it drew 2.085 mW at tt (1.774 core, 0.311 feedback rail, 
 power bench). The integrators' ota reaches 66 dB at every corner; the front end's does not (R17,
 doc/design_review.rst). The ota_ac rows come from the cells' own loops (benches/ota_ac.py), in five held
 phases after four periods of the chain's own phases, each DC gain at the output common mode that the
-cell's CMFB reached (front end 0.38 to 0.45 V, integrators 0.43 to 0.54 V). The tt column ran at f1b73d9,
+cell's CMFB reached (front end 0.38 to 0.51 V, integrators 0.43 to 0.61 V). The tt column ran at f1b73d9,
 whose bench differs from ca75bba only in the nodesets that start its operating points. The noise figure is an estimate from .noise: each stage's spectrum is counted in
 the band as the sampling leaves it, and integrator1 is chopped.
 
