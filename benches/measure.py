@@ -448,6 +448,7 @@ def interval_gap(first, second):
                 worst = (gap, one, other)
     return worst
 
+
 def voltage_return(driven, injected):
     """Middlebrook's voltage ratio -v_x / v_y, where the series source sets v_y = v_x + injected."""
     if injected == 0:
