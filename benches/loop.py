@@ -328,9 +328,9 @@ def loop_deck(env, cycles, saved, sequencer="cosim", accel_g=None, start_v1=None
             f"xlogic {' '.join(pins.INPUTS)}",
             f"+ {' '.join(pins.OUTPUTS)} vdd 0 sequencer_cells",
         ])
-        # the kit-cell logic stopped with timestep too small at a 10 ns largest step, or without rshunt,
-        # and at reltol 1e-3 on a flop's output in the first period after the static start
-        settings = [".option reltol=2e-3 rshunt=1e12"]
+        # the kit-cell logic stopped with timestep too small under gear at every setting tried
+        # (doc/design_notes.rst); trap runs through and gives the same supply currents within 0.2%
+        settings = [".option reltol=2e-3 rshunt=1e12 method=trap"]
         control = [f"tran 0.5n {stop:.6g} 0 2n uic"]
     accel = env["accel_g"] if accel_g is None else accel_g
     return "\n".join([

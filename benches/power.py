@@ -8,8 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop  # noqa: E402
 import measure  # noqa: E402
 
-CYCLES = 12
-FROM_CYCLE = 4
+CYCLES = 8
+FROM_CYCLE = 3
 
 
 def rail_power(path, vdd, vhv):
