@@ -314,8 +314,9 @@ def loop_deck(env, cycles, saved, sequencer="cosim", accel_g=None, start_v1=None
     if sequencer == "cosim":
         logic_lines = cosim_lines(vdd)
         settings = [
-            "* settings of the long runs (doc/simulation_budget.rst); rshunt cleared a timestep-too-small stop",
-            ".option reltol=2e-3 rshunt=1e12",
+            "* settings of the long runs (doc/simulation_budget.rst); rshunt cleared a timestep-too-small stop,",
+            "* and reltol 2e-3 stopped runs the same way 1.8 ns after a comparator decision",
+            ".option reltol=1e-3 rshunt=1e12",
         ]
         control = [
             "* the bridges need no trtol of 1, which ngspice would otherwise impose on the whole circuit",

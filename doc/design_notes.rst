@@ -487,6 +487,38 @@ period. The same deck at reltol 2e-3, the loop bench's setting, ran past that po
 without the start's charge pulse (design runs of the sign-off deck, edited by hand), so the power
 bench now runs at reltol 2e-3.
 
+trtol 7 at reltol 2e-3 was then run over 300 periods (the loop deck that the sign-off command wrote,
+edited by hand). The ss_cold run stopped with "timestep too small" at 121.52 us, 2.2 ns after the clock
+edge that starts period 241, and took 3270 Newton iterations a period, so trtol 7 removed neither the
+stop nor fitted the budget. The tt run at +1 g at the bench's settings was rerun to its stop at 34.4549
+us with the comparator's nodes saved. At the stop the latch was regenerating in steps of about 160 ps
+and its output held its previous decision, so the decision bridge saw no crossing. Four reruns of that
+deck, each edited by hand, told the stop's kind apart:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change to the deck
+     - Result to 36 us
+   * - itl4 50
+     - the same stop with the same iteration count, so no time point ran out of Newton iterations
+   * - trap
+     - a stop at 19.955 us, 1.9 ns after a half tick 28, with no node named
+   * - maxord 1
+     - past the stop, but over 20 CPU minutes for 36 us
+   * - reltol 1e-3
+     - past the stop, at 1.24 times the iterations
+
+A stop that no Newton limit moves and that both integration methods meet is the step control's, so
+the loop bench now runs at reltol 1e-3 with trtol 20 and rshunt 1e12.
+
+The power bench stopped again under gear at reltol 2e-3, at 2.236 us, naming the static code node
+cint4; itl4 100 gave the same stop. A 1 ns largest step and trap each ran past it, and trap ran all
+12 periods. Over periods 1 to 3 the two gave the same core power within 0.15% and the same feedback
+power within 0.1% (design runs of the sign-off deck, edited by hand), so the kit-cell logic runs under
+trap. Its bench averages periods 3 to 7 of 8 to keep within its CPU budget; at tt it gave 2.103 mW in
+19.1 CPU minutes with the machine shared (``signoff sim`` of the power bench, schematic).
+
 The project's goals on loop and power-up figures were never judged: signoff's goals read only the
 figures of [[spec]] rows, and it runs no bench that no row uses, so the power-up bench did not run at
 all. They are now [[spec]] rows of the project's own configuration.
