@@ -11,14 +11,16 @@ xrtop vdd vcm_int vss rppd w=1u l=76u $ 40 kohm string, 30 ua
 xrmid vcm_int vcm_fe vss rppd w=1u l=34.9u $ 31.5 squares with the front end's 320-square vcm_out divider across it
 xrbot vcm_fe vss vss rppd w=1u l=44.5u
 * 120 pf: the summing nodes' reset and the cds plates move up to 0.4 pc a period through vcm_fe
-xcfe1 vcm_fe vss cap_cmim w=100u l=100u
-xcfe2 vcm_fe vss cap_cmim w=100u l=100u
-xcfe3 vcm_fe vss cap_cmim w=100u l=100u
-xcfe4 vcm_fe vss cap_cmim w=100u l=100u
-xcfe5 vcm_fe vss cap_cmim w=100u l=100u
-xcfe6 vcm_fe vss cap_cmim w=100u l=100u
-xcfe7 vcm_fe vss cap_cmim w=100u l=100u
-xcfe8 vcm_fe vss cap_cmim w=100u l=100u
+* split to vdd and vss in the string's ratio, so vcm_fe follows vdd at once as it ramps: to vss
+* alone it took microseconds through the string, longer than the settle bench's warm-up
+xcfe1 vdd vcm_fe cap_cmim w=100u l=115u
+xcfe2 vdd vcm_fe cap_cmim w=100u l=115u
+xcfe3 vcm_fe vss cap_cmim w=100u l=95u
+xcfe4 vcm_fe vss cap_cmim w=100u l=95u
+xcfe5 vcm_fe vss cap_cmim w=100u l=95u
+xcfe6 vcm_fe vss cap_cmim w=100u l=95u
+xcfe7 vcm_fe vss cap_cmim w=100u l=95u
+xcfe8 vcm_fe vss cap_cmim w=100u l=95u
 xcint vcm_int vss cap_cmim w=60u l=60u $ 5.4 pf
 
 * hv gate rails from one 8 ua branch: vgn a pmos threshold below vhv, vgp an nmos threshold above vss
