@@ -1,4 +1,4 @@
-* units: 61 ua of supply current each (14 in the front end)
+* units: 63 ua of supply current each (14 in the front end)
 * ib: the bias cell sinks 1 ua per unit from the ib diode
 .subckt ota_fe inp inn outp outn cmref ib p1 p1b p2 p2b clr vdd vss units=14 comp=0
 
@@ -17,12 +17,12 @@ xmsinkp foldp ctrl vss vss sg13_lv_nmos w=7u l=0.5u ng=1 m={2*units} as=2.38p ad
 * nmos cascodes, each regulated by a common-source booster that holds its folding node at the
 * booster's vgs (0.17 v at ss_hot, 0.28 v at ss_cold) and multiplies its output resistance by the
 * booster's gain, because the kit's lv nmos alone gives a gm/gds of only 20 to 35
-xmcasn outn gn foldn vss sg13_lv_nmos w=10u l=1u ng=1 m={2*units} as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 1 um for 1.5 db more gain at ss_hot than 0.5 um
-xmcasp outp gp foldp vss sg13_lv_nmos w=10u l=1u ng=1 m={2*units} as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmbstn gn foldn vss vss sg13_lv_nmos w=10u l=2u ng=1 m={units} as=3.4p ad=3.4p ps=20.68u pd=20.68u $ weak inversion at 1 ua per unit, long for its own gain
-xmbstp gp foldp vss vss sg13_lv_nmos w=10u l=2u ng=1 m={units} as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmldn gn ib vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m={units} as=0.68p ad=0.68p ps=4.68u pd=4.68u $ booster load, 1 ua per unit
-xmldp gp ib vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m={units} as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmcasn outn gn foldn vss sg13_lv_nmos w=10u l=0.5u ng=1 m={2*units} as=3.4p ad=3.4p ps=20.68u pd=20.68u $ short, its gate is the booster's load
+xmcasp outp gp foldp vss sg13_lv_nmos w=10u l=0.5u ng=1 m={2*units} as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmbstn gn foldn vss vss sg13_lv_nmos w=10u l=2u ng=1 m={2*units} as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 2 ua per unit in weak inversion, long for its own gain
+xmbstp gp foldp vss vss sg13_lv_nmos w=10u l=2u ng=1 m={2*units} as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmldn gn ib vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m={2*units} as=0.68p ad=0.68p ps=4.68u pd=4.68u $ booster load, twice the integrators' current for a booster pole above the cm crossover
+xmldp gp ib vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m={2*units} as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * pmos sources and cascodes
 xmtopn topn ib vdd vdd sg13_lv_pmos w=10u l=1u ng=1 m={2*units} as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 10 ua per unit, 1 um so the pmos side holds 66 db at ss_hot

@@ -23,12 +23,10 @@ kit's lv nMOS reaches a gm/gds of only 20 to 35 in weak inversion at any length 
 sources, sinks and cascodes with re-biased cascodes gave at most 49 dB at the integrators' 0.6 V output
 (design runs of the schematic cell at ss_hot). The integrators' ota (cells/ota.sp) now regulates each
 nMOS cascode with a one-transistor common-source booster loaded by a pMOS mirror, which replaces the
-cascode bias branch, and its sinks are 11/1 um and its pMOS sources 1 um long. The front end cannot use
-it yet: the booster holds the folding node at its own VGS, about 0.17 V at ss_hot and more at ss_cold, so
-at the front end's output of 0.32 V the cascode starves at ss_cold (28.8 dB, against 64.6 dB at ss_hot).
-The front end keeps the first cut's folded cascode as cells/ota_fe.sp. At a front-end output of 0.45 V
-or more the regulated ota at the front end's 14 units gives 68.7 dB or more at every corner (design runs of
-the schematic cell), so it can replace ota_fe once the front end resets its output to a higher reference.
+cascode bias branch, and its sinks are 11/1 um and its pMOS sources 1 um long. The booster holds
+the folding node at its own VGS, about 0.17 V at ss_hot and 0.28 V at ss_cold, so the regulated cascode
+needs an output of about 0.38 V at ss_cold. The front end's ota (cells/ota_fe.sp) now has the same
+regulated cascodes, and its output sits at vcm_out (below, Front-end ota).
 
 Integrator1's chopper was first drawn around its ota, with nMOS switches at the summing nodes and
 transmission gates at the outputs. At ss_cold (1.08 V, -40 C) both devices of a gate at vcm_int, 0.54 V,
@@ -143,6 +141,31 @@ run built from the noise deck, with the sensor's two sides driven in antiphase, 
 constant of about 16 ns, so the step is about 0.2% short at 100 ns. The input pair gives 2.56 mS a side
 at 170 uA there (gm/id 15). The 0.70 mA budget of the front end is spent, so the speed has to come from
 the OTA's gm/id and its own capacitances.
+
+Front-end ota
+-------------
+
+The front end's ota now has the integrators' regulated nMOS cascodes, with 1 um cascodes and 2 um
+boosters, and its tail carries 36 uA a unit instead of 24 (0.85 mA in all at 14 units, against 0.70 mA).
+Its DC gain at the front end's vcm_out (0.4 of VDD), held there by a servo in a design deck of the cell
+alone, is DCGAIN_ROW, and within 0.3 dB of that with the outputs 50 mV either side (schematic). The
+first try at this, with the first cut's 0.5 um sink replica, gave 4.27% at ss_cold in a design run of
+the settle deck (schematic): the output common mode sat at 0.25 V, where the regulated cascodes starve.
+Two things held it there. The 0.5 um replica diode sat 35 mV above the 7 um sinks (narrow-width
+threshold), and the switched-capacitor CMFB copies any difference between the control node and vcmb
+into the output common mode. And vcm_fe, on 120 pF to vss through its resistor string, was still rising
+by about 4 mV a period when the measured period began, so vcm_out and the output common mode were still
+trailing their final levels by 40 to 120 mV. The replica is now one finger as wide as a sink's (4 mV
+from the sinks' gate), and vcm_fe's decoupling is split to vdd and vss in the string's ratio, so it
+follows vdd from the start.
+
+That also cured most of vcm_fe's excursion: of the 5.5 mV a period at tt, about 4 mV was that drift
+after power-up, which the bench measured as if it were the kick. The summing nodes' and CDS plates'
+kicks alone are about 2 mV a period.
+
+At ss_cold the error at 100 ns is 0.055% (design run of the settle deck, schematic) after a slower tail
+of about 40 ns. Booster current doubled, or cascodes of 0.5 um, left it unchanged within 0.002%, so it
+is not the boosters' doublet. Its cause is not found.
 
 Whole-circuit simulation
 ------------------------
