@@ -10,17 +10,17 @@ xmi2 ib_i2 ibias vss vss sg13_lv_nmos w=1u l=2u ng=1 m=3 as=0.34p ad=0.34p ps=2.
 xrtop vdd vcm_int vss rppd w=1u l=76u $ 40 kohm string, 30 ua
 xrmid vcm_int vcm_fe vss rppd w=1u l=34.9u $ 31.5 squares with the front end's 320-square vcm_out divider across it
 xrbot vcm_fe vss vss rppd w=1u l=44.5u
-* 120 pf: the summing nodes' reset and the cds plates move up to 0.4 pc a period through vcm_fe
-* split to vdd and vss in the string's ratio, so vcm_fe follows vdd at once as it ramps: to vss
-* alone it took microseconds through the string, longer than the settle bench's warm-up
-xcfe1 vdd vcm_fe cap_cmim w=100u l=115u
-xcfe2 vdd vcm_fe cap_cmim w=100u l=115u
-xcfe3 vcm_fe vss cap_cmim w=100u l=95u
-xcfe4 vcm_fe vss cap_cmim w=100u l=95u
-xcfe5 vcm_fe vss cap_cmim w=100u l=95u
-xcfe6 vcm_fe vss cap_cmim w=100u l=95u
-xcfe7 vcm_fe vss cap_cmim w=100u l=95u
-xcfe8 vcm_fe vss cap_cmim w=100u l=95u
+* 160 pf: the summing nodes' reset and the stators' residue at iso move up to 0.8 pc a period
+* through vcm_fe (ff_cold). split to vdd and vss in the string's ratio, so vcm_fe follows vdd at
+* once as it ramps: to vss alone it took microseconds through the string
+xcfe1 vdd vcm_fe cap_cmim w=100u l=153u
+xcfe2 vdd vcm_fe cap_cmim w=100u l=153u
+xcfe3 vcm_fe vss cap_cmim w=100u l=127u
+xcfe4 vcm_fe vss cap_cmim w=100u l=127u
+xcfe5 vcm_fe vss cap_cmim w=100u l=127u
+xcfe6 vcm_fe vss cap_cmim w=100u l=127u
+xcfe7 vcm_fe vss cap_cmim w=100u l=127u
+xcfe8 vcm_fe vss cap_cmim w=100u l=127u
 xcint vcm_int vss cap_cmim w=60u l=60u $ 5.4 pf
 
 * hv gate rails from one 8 ua branch: vgn a pmos threshold below vhv, vgp an nmos threshold above vss

@@ -145,27 +145,38 @@ the OTA's gm/id and its own capacitances.
 Front-end ota
 -------------
 
-The front end's ota now has the integrators' regulated nMOS cascodes, with 1 um cascodes and 2 um
-boosters, and its tail carries 36 uA a unit instead of 24 (0.85 mA in all at 14 units, against 0.70 mA).
-Its DC gain at the front end's vcm_out (0.4 of VDD), held there by a servo in a design deck of the cell
-alone, is DCGAIN_ROW, and within 0.3 dB of that with the outputs 50 mV either side (schematic). The
-first try at this, with the first cut's 0.5 um sink replica, gave 4.27% at ss_cold in a design run of
-the settle deck (schematic): the output common mode sat at 0.25 V, where the regulated cascodes starve.
-Two things held it there. The 0.5 um replica diode sat 35 mV above the 7 um sinks (narrow-width
-threshold), and the switched-capacitor CMFB copies any difference between the control node and vcmb
-into the output common mode. And vcm_fe, on 120 pF to vss through its resistor string, was still rising
-by about 4 mV a period when the measured period began, so vcm_out and the output common mode were still
-trailing their final levels by 40 to 120 mV. The replica is now one finger as wide as a sink's (4 mV
-from the sinks' gate), and vcm_fe's decoupling is split to vdd and vss in the string's ratio, so it
-follows vdd from the start.
+The front end's ota now has the integrators' regulated nMOS cascodes, with 2 um boosters at 2 uA a unit,
+and its tail carries 36 uA a unit instead of 24 (0.88 mA in all at 14 units, against 0.70 mA), which
+puts the closed loop near 16 MHz at ss_hot. Its DC gain at the front end's vcm_out (0.4 of VDD), held
+there by a servo in a design deck of the cell alone, is DCGAIN_ROW, and within 0.3 dB of that with the
+outputs 50 mV either side (schematic). ota_ac still takes the gain with the outputs at vcm_fe, about
+0.1 V lower, where the cascodes near their limit at ss_cold (63.3 dB there).
 
-That also cured most of vcm_fe's excursion: of the 5.5 mV a period at tt, about 4 mV was that drift
-after power-up, which the bench measured as if it were the kick. The summing nodes' and CDS plates'
-kicks alone are about 2 mV a period.
+The first try at this, with the first cut's 0.5 um sink replica, gave 4.27% at ss_cold in a design run
+of the settle deck (schematic): the output common mode sat at 0.25 V, where the regulated cascodes
+starve. Two things held it there. The 0.5 um replica diode sat 35 mV above the 7 um sinks
+(narrow-width threshold), and the switched-capacitor CMFB copies any difference between the control
+node and vcmb into the output common mode. And vcm_fe, on 120 pF to vss through its resistor string, was
+still rising by about 4 mV a period when the measured period began, so vcm_out and the output common
+mode were still trailing their final levels by 40 to 120 mV. The replica is now one finger as wide as a
+sink's (4 mV from the sinks' gate), and vcm_fe's decoupling is split to vdd and vss in the string's
+ratio, so it follows vdd from the start. That also removed most of vcm_fe's excursion at tt, where about
+4 mV of the 5.5 mV a period was that drift.
 
-At ss_cold the error at 100 ns is 0.055% (design run of the settle deck, schematic) after a slower tail
-of about 40 ns. Booster current doubled, or cascodes of 0.5 um, left it unchanged within 0.002%, so it
-is not the boosters' doublet. Its cause is not found.
+The second try had 1 um nMOS cascodes and boosters at 1 uA a unit, for 1.5 dB more gain. Its
+common-mode loop kept only 58.9 degrees in the integration load at ss_hot (ota_ac, ``signoff sim`` of
+commit 25b6cc9, schematic), because the booster, loaded by the longer cascodes' gates, added its pole
+near the common-mode crossover of 41 MHz. With 0.5 um cascodes and the boosters at twice the current it
+keeps 69.3 degrees there.
+
+At ff_cold vcm_fe still moved 6.2 mV a period on 120 pF (design run of the settle deck, schematic). It
+falls about 2.5 mV when rst ties the summing nodes to it, 15 mV below it after the last period, and
+rises about 5 mV when iso closes while rst is still on, because the stators come off their precharge
+above vcm_fe. vcm_fe now has 160 pF.
+
+At ss_cold the error at 100 ns is about 0.055% (design runs of the settle deck, schematic) after a tail
+of about 40 ns. Booster current doubled, or cascodes of 0.5 um instead of 1 um, left it unchanged within
+0.002%, so it is not the boosters' doublet. Its cause is not found.
 
 Whole-circuit simulation
 ------------------------
