@@ -147,9 +147,10 @@ Front-end ota
 
 The front end's ota now has the integrators' regulated nMOS cascodes, with 2 um boosters at 2 uA a unit,
 and its tail carries 36 uA a unit instead of 24 (0.88 mA in all at 14 units, against 0.70 mA), which
-puts the closed loop near 16 MHz at ss_hot. Its DC gain at the front end's vcm_out (0.4 of VDD), held
-there by a servo in a design deck of the cell alone, is DCGAIN_ROW, and within 0.3 dB of that with the
-outputs 50 mV either side (schematic). ota_ac still takes the gain with the outputs at vcm_fe, about
+puts the loop's crossover in the integration load at 16.3 MHz at ss_hot (ota_ac). Its DC gain at the
+front end's vcm_out (0.4 of VDD), held there by a servo in a design deck of the cell alone, is 74.2,
+70.3, 75.7 and 77.9 dB at tt, ss_hot, ss_cold and ff_cold, and within 0.2 dB of that with the outputs
+50 mV either side (schematic). ota_ac still takes the gain with the outputs at vcm_fe, about
 0.1 V lower, where the cascodes near their limit at ss_cold (63.3 dB there).
 
 The first try at this, with the first cut's 0.5 um sink replica, gave 4.27% at ss_cold in a design run
@@ -174,8 +175,16 @@ falls about 2.5 mV when rst ties the summing nodes to it, 15 mV below it after t
 rises about 5 mV when iso closes while rst is still on, because the stators come off their precharge
 above vcm_fe. vcm_fe now has 160 pF.
 
-At ss_cold the error at 100 ns is about 0.055% (design runs of the settle deck, schematic) after a tail
-of about 40 ns. Booster current doubled, or cascodes of 0.5 um instead of 1 um, left it unchanged within
+The crossed corner with ff devices at 1.08 V and 85 C got noisier: electronic_noise 3.412 ug/rtHz
+against 3.111 with the first cut's ota (noise bench at that corner, ``signoff sim`` of commit 4437a74
+and the same deck with the first cut's ota_fe and bias, schematic), the front end's share 2.851 against
+2.638. The ota's own currents are not the cause in these design runs of that deck: boosters at 1, 2
+or 4 uA a unit gave 2.972, 2.851 and 2.849, and the first cut's tail current 2.984. The cause is not
+found, and the row at the locked ss_hot corner stays met (2.728).
+
+At ss_cold the error at 100 ns is 0.054% (settle, ``signoff sim`` of commit 4437a74, schematic) after a tail
+of about 40 ns. In design runs of the settle deck, booster current doubled, or cascodes of 0.5 um
+instead of 1 um, left it unchanged within
 0.002%, so it is not the boosters' doublet. Its cause is not found.
 
 Whole-circuit simulation

@@ -124,19 +124,23 @@ plan and the specification, with no simulation. X1 is the check at the crossed c
      - 42 dB of OTA gain makes the readout gain move with corner.
      - serious
      - At least 66 dB in every instance at its own output common mode.
-     - ota_ac prints each instance's DC gain at its own output common mode. The integrators' ota has
-       regulated nMOS cascodes: 67.8 to 75.5 dB over the four corners. The front end keeps the first
-       cut's folded cascode (ota_fe) at 36.8 to 44.8 dB, because at its output of about 0.32 V the
-       regulated cascode starves (28.8 dB at ss_cold). Open for the front end.
+     - ota_ac prints each instance's DC gain. The integrators' ota has regulated nMOS cascodes: 67.8
+       to 75.5 dB over the four corners. The front end's ota (ota_fe) now has them too, and a sink
+       replica that puts its output at vcm_out: 74.2, 70.3, 75.7 and 77.9 dB at tt, ss_hot, ss_cold
+       and ff_cold there, in a design deck of the cell with its outputs held at 0.4 of VDD
+       (schematic). ota_ac still holds them at vcm_fe, about 0.1 V lower, and prints 73.7, 68.8, 63.3
+       and 77.6 dB (``signoff sim`` of commit 79e2113, schematic). Open until ota_ac breaks the
+       cells' own loops (R19).
    * - R18
      - The front end misses 0.1% settling at every corner.
      - serious
      - Faster closed loop, stators' recharge kept off the ota, faster CMFB, longer release interval.
      - settle bench (fe_settling, sense_alone_error_pct, no_sense_drift_pct, out_cm_low_no_sense_mv).
        Exists. The two-reference reset keeps the recharge off the OTA and rst releases at half tick 3;
-       the front end's CMFB capacitors are three times larger. In the sign-off run of 216140e
-       (schematic) the error is 0.049, 0.327, 0.085 and 0.0016% at tt, ss_hot, ss_cold and ff_cold,
-       so the row is still missed at ss_hot, where the closed-loop bandwidth is 9.9 MHz.
+       the front end's CMFB capacitors are three times larger. With the regulated ota_fe and its tail
+       at 0.5 mA (crossover in the integration load 16.3 MHz at ss_hot) the error is 0.0188, 0.0212,
+       0.0539 and 0.0202% at tt, ss_hot, ss_cold and ff_cold (``signoff sim`` of commit 4437a74,
+       schematic), against 0.049, 0.327, 0.085 and 0.0016% in the sign-off run of 216140e.
    * - R19
      - ota_ac measured copies of the loops, not the cells.
      - serious
@@ -155,9 +159,9 @@ plan and the specification, with no simulation. X1 is the check at the crossed c
      - vcm_fe is kicked by about 50 mV every period.
      - minor
      - A buffer, or decoupling for under 5 mV.
-     - settle bench (vcm_fe_excursion_mv). vcm_fe has 120 pF and moved 5.5, 4.7, 4.4 and 6.2 mV a
-       period at tt, ss_hot, ss_cold and ff_cold in the sign-off run of 216140e (schematic), so the
-       5 mV aim is missed at tt and ff_cold. Exists.
+     - settle bench (vcm_fe_excursion_mv). vcm_fe has 160 pF, split to vdd and vss in its string's
+       ratio so that it does not drift after power-up, and moves 2.8, 1.5, 0.9 and 4.8 mV a period at
+       tt, ss_hot, ss_cold and ff_cold (``signoff sim`` of commit 4437a74, schematic). Exists.
    * - R22
      - A pull-up can turn on while vhv ramps before vdd.
      - serious
