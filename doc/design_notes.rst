@@ -178,9 +178,13 @@ above vcm_fe. vcm_fe now has 160 pF.
 The crossed corner with ff devices at 1.08 V and 85 C got noisier: electronic_noise 3.412 ug/rtHz
 against 3.111 with the first cut's ota (noise bench at that corner, ``signoff sim`` of commit 4437a74
 and the same deck with the first cut's ota_fe and bias, schematic), the front end's share 2.851 against
-2.638. The ota's own currents are not the cause in these design runs of that deck: boosters at 1, 2
-or 4 uA a unit gave 2.972, 2.851 and 2.849, and the first cut's tail current 2.984. The cause is not
-found, and the row at the locked ss_hot corner stays met (2.728).
+2.638. The same deck with the first cut's ota_fe and the new bias gave 3.111 again, so the ota alone
+makes the difference. Design runs of that deck with one change to the ota each (front end's share, in
+ug/rtHz): boosters at 1 or 4 uA a unit instead of 2, 2.972 and 2.849; the first cut's tail current,
+2.984; sinks 1 um long, 2.827; pMOS sources 2 um long, 2.852; boosters 1 um long, 2.923; boosters
+0.5 um long at 4 uA a unit, 2.743 (3.319 in all). The short, fast booster helps most, which points at
+the booster loop shaping the noise near the folding node's pole, but that is not shown yet, and none of
+these reaches 3 ug/rtHz. The row at the locked ss_hot corner stays met (2.728).
 
 At ss_cold the error at 100 ns is 0.054% (settle, ``signoff sim`` of commit 4437a74, schematic) after a tail
 of about 40 ns. In design runs of the settle deck, booster current doubled, or cascodes of 0.5 um

@@ -238,4 +238,7 @@ plan and the specification, with no simulation. X1 is the check at the crossed c
      - Run each block's shortest bench once at seven crossings, outside CI.
      - ``make crossed`` (benches/crossed.py, doc/crossed_corners.rst), run on commit 73cceb2 on the
        schematic: electronic_noise 3.111 ug/rtHz with ff devices at 1.08 V and 85 C and fe_settling
-       0.183% with ss devices and bcs passives are missed and listed in signoff/pending. Exists.
+       0.183% with ss devices and bcs passives are missed and listed in signoff/pending. With the
+       regulated ota_fe (``signoff sim`` of commit 4437a74 at those two crossings, schematic)
+       fe_settling is 0.0279% with ss devices and bcs passives, and electronic_noise 3.412 ug/rtHz
+       with ff devices at 1.08 V and 85 C, still missed (doc/design_notes.rst). Exists.
