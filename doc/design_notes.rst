@@ -23,12 +23,10 @@ kit's lv nMOS reaches a gm/gds of only 20 to 35 in weak inversion at any length 
 sources, sinks and cascodes with re-biased cascodes gave at most 49 dB at the integrators' 0.6 V output
 (design runs of the schematic cell at ss_hot). The integrators' ota (cells/ota.sp) now regulates each
 nMOS cascode with a one-transistor common-source booster loaded by a pMOS mirror, which replaces the
-cascode bias branch, and its sinks are 11/1 um and its pMOS sources 1 um long. The front end cannot use
-it yet: the booster holds the folding node at its own VGS, about 0.17 V at ss_hot and more at ss_cold, so
-at the front end's output of 0.32 V the cascode starves at ss_cold (28.8 dB, against 64.6 dB at ss_hot).
-The front end keeps the first cut's folded cascode as cells/ota_fe.sp. At a front-end output of 0.45 V
-or more the regulated ota at the front end's 14 units gives 68.7 dB or more at every corner (design runs of
-the schematic cell), so it can replace ota_fe once the front end resets its output to a higher reference.
+cascode bias branch, and its sinks are 11/1 um and its pMOS sources 1 um long. The booster holds
+the folding node at its own VGS, about 0.17 V at ss_hot and 0.28 V at ss_cold, so the regulated cascode
+needs an output of about 0.38 V at ss_cold. The front end's ota (cells/ota_fe.sp) now has the same
+regulated cascodes, and its output sits at vcm_out (below, Front-end ota).
 
 Integrator1's chopper was first drawn around its ota, with nMOS switches at the summing nodes and
 transmission gates at the outputs. At ss_cold (1.08 V, -40 C) both devices of a gate at vcm_int, 0.54 V,
@@ -179,6 +177,55 @@ run built from the noise deck, with the sensor's two sides driven in antiphase, 
 constant of about 16 ns, so the step is about 0.2% short at 100 ns. The input pair gives 2.56 mS a side
 at 170 uA there (gm/id 15). The 0.70 mA budget of the front end is spent, so the speed has to come from
 the OTA's gm/id and its own capacitances.
+
+Front-end ota
+-------------
+
+The front end's ota now has the integrators' regulated nMOS cascodes, with 2 um boosters at 2 uA a unit,
+and its tail carries 36 uA a unit instead of 24 (0.88 mA in all at 14 units, against 0.70 mA), which
+puts the loop's crossover in the integration load at 16.3 MHz at ss_hot (ota_ac). Its DC gain at the
+front end's vcm_out (0.4 of VDD), held there by a servo in a design deck of the cell alone, is 74.2,
+70.3, 75.7 and 77.9 dB at tt, ss_hot, ss_cold and ff_cold, and within 0.2 dB of that with the outputs
+50 mV either side (schematic). ota_ac still takes the gain with the outputs at vcm_fe, about
+0.1 V lower, where the cascodes near their limit at ss_cold (63.3 dB there).
+
+The first try at this, with the first cut's 0.5 um sink replica, gave 4.27% at ss_cold in a design run
+of the settle deck (schematic): the output common mode sat at 0.25 V, where the regulated cascodes
+starve. Two things held it there. The 0.5 um replica diode sat 35 mV above the 7 um sinks
+(narrow-width threshold), and the switched-capacitor CMFB copies any difference between the control
+node and vcmb into the output common mode. And vcm_fe, on 120 pF to vss through its resistor string, was
+still rising by about 4 mV a period when the measured period began, so vcm_out and the output common
+mode were still trailing their final levels by 40 to 120 mV. The replica is now one finger as wide as a
+sink's (4 mV from the sinks' gate), and vcm_fe's decoupling is split to vdd and vss in the string's
+ratio, so it follows vdd from the start. That also removed most of vcm_fe's excursion at tt, where about
+4 mV of the 5.5 mV a period was that drift.
+
+The second try had 1 um nMOS cascodes and boosters at 1 uA a unit, for 1.5 dB more gain. Its
+common-mode loop kept only 58.9 degrees in the integration load at ss_hot (ota_ac, ``signoff sim`` of
+commit 25b6cc9, schematic), because the booster, loaded by the longer cascodes' gates, added its pole
+near the common-mode crossover of 41 MHz. With 0.5 um cascodes and the boosters at twice the current it
+keeps 69.3 degrees there.
+
+At ff_cold vcm_fe still moved 6.2 mV a period on 120 pF (design run of the settle deck, schematic). It
+falls about 2.5 mV when rst ties the summing nodes to it, 15 mV below it after the last period, and
+rises about 5 mV when iso closes while rst is still on, because the stators come off their precharge
+above vcm_fe. vcm_fe now has 160 pF.
+
+The crossed corner with ff devices at 1.08 V and 85 C got noisier: electronic_noise 3.412 ug/rtHz
+against 3.111 with the first cut's ota (noise bench at that corner, ``signoff sim`` of commit 4437a74
+and the same deck with the first cut's ota_fe and bias, schematic), the front end's share 2.851 against
+2.638. The same deck with the first cut's ota_fe and the new bias gave 3.111 again, so the ota alone
+makes the difference. Design runs of that deck with one change to the ota each (front end's share, in
+ug/rtHz): boosters at 1 or 4 uA a unit instead of 2, 2.972 and 2.849; the first cut's tail current,
+2.984; sinks 1 um long, 2.827; pMOS sources 2 um long, 2.852; boosters 1 um long, 2.923; boosters
+0.5 um long at 4 uA a unit, 2.743 (3.319 in all). The short, fast booster helps most, which points at
+the booster loop shaping the noise near the folding node's pole, but that is not shown yet, and none of
+these reaches 3 ug/rtHz. The row at the locked ss_hot corner stays met (2.728).
+
+At ss_cold the error at 100 ns is 0.054% (settle, ``signoff sim`` of commit 4437a74, schematic) after a tail
+of about 40 ns. In design runs of the settle deck, booster current doubled, or cascodes of 0.5 um
+instead of 1 um, left it unchanged within
+0.002%, so it is not the boosters' doublet. Its cause is not found.
 
 Whole-circuit simulation
 ------------------------
