@@ -17,8 +17,9 @@ adc_bridge; an event-driven clock was tried and dropped (doc/design_notes.rst, S
 comparator's decision enters through its own bridge, whose levels of 0.3 and 0.7 of vdd hold the last
 decision in between. Each logic output reaches its cell through a dac_bridge with 300 ps edges and
 1.5 kohm, as a kit buffer would. The solver runs gear with
-reltol 2e-3, trtol 20 for the whole circuit (``set xtrtol=20``), ``rshunt`` of 1e12 ohm and a 10 ns
-largest step.
+reltol 1e-3, trtol 20 for the whole circuit (``set xtrtol=20``), ``rshunt`` of 1e12 ohm and a 10 ns
+largest step. reltol was 2e-3 until the runs that told the decision stops apart (doc/design_notes.rst,
+Simulation time); at 1e-3 the deck took 1.24 times the iterations over its first 36 us.
 
 .. list-table:: Against the plan's budget
    :header-rows: 1
@@ -109,7 +110,7 @@ mended, the stacked switches, the chopper and the new front end, the runs at tt,
 finished in 37.2 to 38.0 CPU minutes with six runs sharing the 8 cores; four stopped 1.78 to 1.88 ns
 after the clock edge of half tick 28, and ss_cold stopped at half tick 1.3 of period 123. The RC at the
 logic's decision input and the power bench's reltol that came of it are in doc/design_notes.rst. The
-loop bench's minutes stay at 68: no ss_cold run of the present deck has been timed alone.
+loop bench's minutes were 68 then.
 In the sign-off run of commit 216140e, with that RC and ten runs sharing the 8 cores, ss_hot finished
 its 300 periods in 37.5 CPU minutes at 2192 iterations a period, and the runs at tt, ss_cold, ff_cold and
 -1.5 g stopped at a comparator decision.
