@@ -558,6 +558,10 @@ deck, each edited by hand, told the stop's kind apart:
 
 A stop that no Newton limit moves and that both integration methods meet is the step control's, so
 the loop bench now runs at reltol 1e-3 with trtol 20 and rshunt 1e12.
+In the next sign-off run (commit 4524123) seven of the eight loop runs finished, main_tt among them,
+and the ff_cold run stopped at 118.46 us, 1.9 ns after a half tick 28, with no node named. reltol 1e-3
+moved the stops and did not remove them, and it took the runs over their CPU budget. The cause is still
+not found.
 
 The power bench stopped again under gear at reltol 2e-3, at 2.236 us, naming the static code node
 cint4; itl4 100 gave the same stop. A 1 ns largest step and trap each ran past it, and trap ran all
@@ -565,6 +569,11 @@ cint4; itl4 100 gave the same stop. A 1 ns largest step and trap each ran past i
 power within 0.1% (design runs of the sign-off deck, edited by hand), so the kit-cell logic runs under
 trap. Its bench averages periods 3 to 7 of 8 to keep within its CPU budget; at tt it gave 2.103 mW in
 19.1 CPU minutes with the machine shared (``signoff sim`` of the power bench, schematic).
+With the regulated front-end ota merged, the power bench under trap stopped again in the sign-off
+run of commit 4524123, at 2.985 us with ngspice naming the static code node cfb1b. That instant is 1.1 ns
+after a rising clock edge, where only the logic's tick counter and its flops switch, and both stops
+named a node that does not move. The power row stays open with its three tries (a 1 ns largest step
+past one stop, reltol 2e-3, trap); the cause is not found.
 
 The project's goals on loop and power-up figures were never judged: signoff's goals read only the
 figures of [[spec]] rows, and it runs no bench that no row uses, so the power-up bench did not run at

@@ -33,7 +33,8 @@ plan and the specification, with no simulation. X1 is the check at the crossed c
        (1 + a/a_fb)/2.
      - serious
      - C_FB1 follows the held bit, so only a change of bit moves charge and D has no DC.
-     - loop bench (whole_loop, main_tt). Exists, with the runs not finishing yet as above. The model's
+     - loop bench (whole_loop, main_tt). Exists: seven of eight runs finished in the sign-off run of
+       4524123, within 0.0087 of the static density; the ff_cold run stopped. The model's
        static-balance check is not built yet.
    * - R4
      - A bit that changes inside the force pulse moves the pulse edge by the comparator's decision
@@ -186,13 +187,14 @@ plan and the specification, with no simulation. X1 is the check at the crossed c
      - serious
      - A cap of 360 PSP devices.
      - loop bench (mos_devices) and tests/test_cells.py, which holds the cap: 352 with the stacks, the
-       precharge and the chopper. Exists.
+       precharge and the chopper, 355 with the regulated front-end ota. Exists.
    * - R25
      - The bench clock sets a floor of accepted points.
      - serious
      - Count iterations and CPU, not points; save on devices, instants and settings.
-     - The loop bench prints its iterations and points a period: 2192 iterations and 639 accepted
-       points at ss_hot in the sign-off run of 216140e (schematic, 352 devices). An event-driven clock
+     - The loop bench prints its iterations and points a period: 2778 iterations and 730 accepted
+       points at ss_hot in the sign-off run of 4524123 (schematic, 355 devices, reltol 1e-3), over the
+       budget of 2300. An event-driven clock
        saved 23% of the iterations but stopped runs, so the clock stays analog. Exists.
    * - R26
      - The stators' recharge would kick vcm_fe.
@@ -234,7 +236,8 @@ plan and the specification, with no simulation. X1 is the check at the crossed c
      - Pull-up enable interlocked at the HV side with the shifted iso and pull-down gates
        (level_shifter_bbm).
      - loop bench (sum_peak_v, held by the project's row loop_summing_peak at the sg13_lv rating of
-       1.65 V): 0.60 V at ss_hot in the 300-period run of the sign-off run of 216140e. Exists.
+       1.65 V): 0.55 to 0.67 V in the seven 300-period runs that finished in the sign-off run of 4524123.
+       Exists.
    * - X1
      - The locked corners never cross slow devices with the lowest feedback rail, fast devices with
        low supply and heat, or devices against passives.

@@ -31,7 +31,7 @@ Simulation time); at 1e-3 the deck took 1.24 times the iterations over its first
    * - PSP devices in dilate_loop
      - 573
      - 360 at most
-     - 352 with the stacks, the precharge and the chopper (loop bench, ``mos_devices``)
+     - 355 with the stacks, the precharge, the chopper and the regulated front-end ota (loop bench, ``mos_devices``)
    * - phase driver devices
      - 128
      - none
@@ -51,14 +51,14 @@ Simulation time); at 1e-3 the deck took 1.24 times the iterations over its first
    * - Newton iterations a period
      - 4900
      - 2300 at most
-     - 2194 to 2279 over the three runs that finished in the sign-off run of 243533f
+     - 2778 to 2914 over the seven runs that finished in the sign-off run of 4524123, at reltol 1e-3
        (``iterations_per_period``)
    * - CPU minutes, 300 periods, ss_cold
      - 214
      - 60, never over 70
-     - 35.8 with four to ten runs sharing the 8 cores (``signoff sim`` of the loop bench at ss_cold
-       with the stacks, before the chopper and the new front end, ``cpu_loop_min``); 37.2 to 38.0 at
-       the other corners in the sign-off run of 243533f; not yet measured alone
+     - 72.7 at reltol 1e-3 with ten runs sharing the 8 cores (sign-off run of 4524123,
+       ``cpu_loop_min``); 35.8 at reltol 2e-3 before the chopper and the new front end; not yet
+       measured alone
 
 Solver settings
 ---------------
@@ -114,6 +114,14 @@ loop bench's minutes were 68 then.
 In the sign-off run of commit 216140e, with that RC and ten runs sharing the 8 cores, ss_hot finished
 its 300 periods in 37.5 CPU minutes at 2192 iterations a period, and the runs at tt, ss_cold, ff_cold and
 -1.5 g stopped at a comparator decision.
+In the sign-off run of commit 4524123, at reltol 1e-3 with the regulated front-end ota (355 devices)
+and ten runs sharing the 8 cores, seven of the eight runs finished in 66.2 to 72.7 CPU minutes at 2778
+to 2914 iterations and 730 to 762 accepted points a period; ss_cold took 72.7 minutes and about 76
+minutes of wall time. The ff_cold run stopped at a comparator decision at 118.46 us. The budget of 60
+CPU minutes and 2300 iterations is missed, and the loop bench's minutes are 110, 1.5 times the ss_cold
+run. The loop bench is listed first in the configuration, so that its eight runs start together and
+the short benches share the two remaining slots; the whole sign-off run (`.ci/run`) took 106 minutes with
+the loop bench listed after settle and ota_ac.
 
 Reference run
 -------------

@@ -24,64 +24,62 @@ target is ±2 g full scale at 2 MHz sampling, a 250 Hz band and 6 ug/rtHz total 
 ## Results
 
 All figures are from schematic simulations with estimated wire loads; no block is drawn yet. They come
-from the sign-off run of commit 216140e in a clean clone (`.ci/run`, SIGNOFF FAIL), except where a row
-names another run. Open rows are listed in `signoff/pending` with their reasons.
+from the sign-off run of commit 4524123 in a clean clone (`.ci/run`), except where a row names another
+run. Open rows are listed in `signoff/pending` with their reasons.
 
 | Row (limit) | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|
-| ota_pm_cds (≥ 55 deg) | 94.4 | 96.7 | 97.2 | 92.5 | ota_ac on the cells, `signoff sim` of ca75bba |
-| ota_pm_int (≥ 55 deg) | 96.6 | 99.0 | 101.2 | 95.2 | ota_ac on the cells, `signoff sim` of ca75bba |
-| integrator_pm (≥ 55 deg) | 69.1 | 69.7 | 68.9 | 67.6 | ota_ac on the cells, `signoff sim` of ca75bba |
-| DC gain, front end (dB; plan 66) | 43.6 | 41.1 | 43.9 | 46.5 | ota_ac on the cells, `signoff sim` of ca75bba |
-| DC gain, integrator1 (dB; plan 66) | 72.2 | 67.8 | 73.2 | 75.3 | ota_ac on the cells, `signoff sim` of ca75bba |
-| DC gain, integrator2 (dB; plan 66) | 72.2 | 68.2 | 72.2 | 75.2 | ota_ac on the cells, `signoff sim` of ca75bba |
-| fe_settling (≤ 0.1 %) | 0.0493 | 0.327 | 0.0851 | 0.00161 | settle |
-| sense step alone (%) | 0.0834 | 0.421 | 0.114 | 0.0103 | settle |
-| vcm_fe excursion (mV; plan 5) | 5.49 | 4.72 | 4.35 | 6.16 | settle |
-| fe_settling_4mhz, stretch (%) | 2.93 | 6.48 | 2.72 | 0.886 | settle |
-| electronic_noise (≤ 3 ug/rtHz, ss_hot), an estimate from .noise | | 2.749 | | | noise |
+| ota_pm_cds (≥ 55 deg) | 86.6 | 92.6 | 96.5 | 83.2 | ota_ac on the cells |
+| ota_pm_int (≥ 55 deg) | 80.8 | 85.8 | 88.7 | 76.2 | ota_ac on the cells |
+| integrator_pm (≥ 55 deg) | 69.1 | 69.7 | 68.9 | 67.6 | ota_ac on the cells |
+| DC gain, front end (dB; plan 66) | 74.2 | 70.2 | 75.7 | 77.9 | ota_ac on the cells |
+| DC gain, integrator1 (dB; plan 66) | 72.2 | 67.8 | 73.2 | 75.3 | ota_ac on the cells |
+| DC gain, integrator2 (dB; plan 66) | 72.2 | 68.2 | 72.5 | 75.2 | ota_ac on the cells |
+| fe_settling (≤ 0.1 %) | 0.0188 | 0.0212 | 0.0539 | 0.0202 | settle |
+| sense step alone (%) | 0.0054 | 0.0634 | 0.0732 | 0.0075 | settle |
+| vcm_fe excursion (mV; plan 5) | 2.83 | 1.51 | 0.87 | 4.84 | settle |
+| fe_settling_4mhz, stretch (%) | 0.497 | 2.01 | 0.695 | 0.0274 | settle |
+| electronic_noise (≤ 3 ug/rtHz, ss_hot), an estimate from .noise | | 2.728 | | | noise |
+| pulse-area difference of the two bits (%) | -0.0021 | -0.0018 | -0.0023 | -0.0015 | pulse_area |
+| smallest gap around a pull-up (ns) | 2.71 | 4.26 | 2.48 | 1.70 | pulse_area |
 | a_fb (g), feedback-path run | 3.668 | 3.027 | 4.360 | 4.370 | loop |
 | largest HV gate and drain stress, VGS / VDS, feedback-path run (V) | 2.94 / 2.94 | 2.64 / 2.66 | 3.08 / 3.14 | 3.25 / 3.25 | loop |
 | power (≤ 3 mW, tt) | stopped | | | | power |
 
-The power bench stopped with "timestep too small" at 2.24 us on a node of the kit-cell logic; with the
-stacked switches alone it drew 2.085 mW at tt (1.774 core, 0.311 feedback rail, `signoff sim` of the
-power bench). The integrators' ota reaches 66 dB at every corner; the front end's does not (R17,
-doc/design_review.rst). The ota_ac rows come from the cells' own loops (benches/ota_ac.py), in five held
-phases after four periods of the chain's own phases, each DC gain at the output common mode that the
-cell's CMFB reached (front end 0.38 to 0.51 V, integrators 0.43 to 0.61 V). The tt column ran at f1b73d9,
-whose bench differs from ca75bba only in the nodesets that start its operating points. The noise figure is an estimate from .noise: each stage's spectrum is counted in
-the band as the sampling leaves it, and integrator1 is chopped.
+Every ota instance now has at least 66 dB at the output common mode that its own CMFB reaches in the
+chain (front end 0.41 to 0.51 V, integrators 0.43 to 0.60 V), in five held phases after four periods of
+the chain's own phases (benches/ota_ac.py). The power bench stopped with "timestep too small" at 2.985 us
+in the kit-cell logic; before the front end's ota was changed it drew 2.103 mW at tt (1.792 core, 0.311
+feedback rail, `signoff sim` of the power bench at 14444bf). The noise figure is an estimate from .noise:
+each stage's spectrum is counted in the band as the sampling leaves it, and integrator1 is chopped.
 
 Whole loop on transistors, 300 periods from the static start (the mass at rest at x = 0 and integrator1
 at its static value), in the same sign-off run (the loop bench at +1 g, main_tt at -1.5 g):
 
 | Run | density (reference) | density error (≤ 0.03) | swing margin (≥ 0.2 V) | excursion (nm) | HV VGS / VDS (V) | iterations a period | CPU min |
 |---|---|---|---|---|---|---|---|
-| tt, +1 g | stopped at 34.45 us, timestep too small | | | | | | |
-| ss_hot, +1 g | 0.665 (0.665) | 0.0002 | 0.339 | 1.62 | 2.62 / 2.62 | 2192 | 37.5 |
-| ss_cold, +1 g | stopped at 98.46 us, timestep too small | | | | | | |
-| ff_cold, +1 g | stopped at 82.96 us, timestep too small | | | | | | |
-| tt, -1.5 g (main_tt) | stopped at 107.45 us, timestep too small | | | | | | |
-| tt mismatch sample 1, +1 g | 0.64 (0.636) | 0.0037 | 0.296 | 3.44 | 2.93 / 2.93 | 2257 | 35.4 |
-| tt mismatch sample 2, +1 g | 0.635 (0.636) | 0.0013 | 0.312 | 0.59 | 2.92 / 2.92 | 2258 | 35.2 |
-| tt mismatch sample 3, +1 g | 0.64 (0.636) | 0.0037 | 0.338 | 0.30 | 2.92 / 2.92 | 2250 | 36.1 |
+| tt, +1 g | 0.640 (0.636) | 0.0037 | 0.312 | 1.30 | 2.93 / 2.93 | 2829 | 67.3 |
+| ss_hot, +1 g | 0.665 (0.665) | 0.0002 | 0.340 | 2.15 | 2.62 / 2.62 | 2778 | 66.2 |
+| ss_cold, +1 g | 0.615 (0.615) | 0.0003 | 0.347 | 1.51 | 3.07 / 3.08 | 2914 | 72.7 |
+| ff_cold, +1 g | stopped at 118.46 us, timestep too small | | | | | | |
+| tt, -1.5 g (main_tt) | 0.300 (0.296) | 0.0045 | 0.264 | 0.54 | 2.93 / 2.93 | 2829 | 69.9 |
+| tt mismatch sample 1, +1 g | 0.645 (0.636) | 0.0087 | 0.246 | 4.06 | 2.93 / 2.93 | 2854 | 67.9 |
+| tt mismatch sample 2, +1 g | 0.635 (0.636) | 0.0013 | 0.315 | 0.55 | 2.93 / 2.93 | 2842 | 70.6 |
+| tt mismatch sample 3, +1 g | 0.645 (0.636) | 0.0087 | 0.296 | 2.00 | 2.93 / 2.93 | 2842 | 70.5 |
 
-The four runs that finished (ss_hot and the three mismatch samples) hold the density within 0.0037 of
-the reference and keep at least 0.296 V from the rails, so whole_loop_mismatch is met. The other four
-stopped with "timestep too small" about 1.8 ns after a comparator decision; the stops and what was tried
-are in doc/design_notes.rst (Simulation time). In an earlier sign-off run of the same design without the
-RC at the logic's decision input (commit 243533f), tt, ss_hot and ff_cold finished with density errors
-of 0.0037, 0.0002 and 0.0006. Before the stacked switches, main_tt was met at tt and -1.5 g with a
-density of 0.315 against 0.307 and a swing margin of 0.332 V (`signoff sim` of the loop bench at
-3e4bb82). The loop has 352 devices; the CPU minutes were measured with ten simulations sharing the 8
-cores (doc/simulation_budget.rst).
+Seven of the eight runs finished, main_tt among them, and hold the density within 0.0087 of the
+reference and at least 0.246 V from the rails; the highest summing node was 0.67 V. The ff_cold run
+stopped with "timestep too small" 1.9 ns after a comparator's clock edge, as earlier runs did at reltol
+2e-3; the stops and what was tried are in doc/design_notes.rst (Simulation time). The loop has 355
+devices. The CPU minutes were measured with ten simulations sharing the 8 cores and are over the plan's
+60 (doc/simulation_budget.rst).
 
-![the loop at ss_hot and +1 g, sign-off run of 216140e, plotted by benches/loop.py](doc/loop_ss_hot_p1g.png)
+![main_tt: the loop at tt and -1.5 g, sign-off run of 4524123, plotted by benches/loop.py](doc/loop_tt_m1g5.png)
 
-At the crossed corners (`make crossed`, doc/crossed_corners.rst, commit 73cceb2) every short bench ran, and
-two rows missed: electronic_noise (3.111 ug/rtHz with ff devices at 1.08 V and 85 C) and fe_settling
-(0.183% with ss devices and fast passives).
+At the crossed corners (`make crossed`, doc/crossed_corners.rst, commit 73cceb2, before the front end's
+ota was changed) every short bench ran, and two rows missed: electronic_noise (3.111 ug/rtHz with ff
+devices at 1.08 V and 85 C) and fe_settling (0.183% with ss devices and fast passives). With the present
+front end the second is 0.0279% and the first 3.412 ug/rtHz (design runs of the crossed decks, doc/design_review.rst and doc/design_notes.rst).
 
 Rows of the model, the trim, the logic's own bench and flow, and the drawn front end are not built yet.
 
