@@ -572,8 +572,11 @@ trap. Its bench averages periods 3 to 7 of 8 to keep within its CPU budget; at t
 With the regulated front-end ota merged, the power bench under trap stopped again in the sign-off
 run of commit 4524123, at 2.985 us with ngspice naming the static code node cfb1b. That instant is 1.1 ns
 after a rising clock edge, where only the logic's tick counter and its flops switch, and both stops
-named a node that does not move. The power row stays open with its three tries (a 1 ns largest step
-past one stop, reltol 2e-3, trap); the cause is not found.
+named a node that does not move. That deck, edited by hand, stopped again under trap at reltol 1e-3
+(2.048 us) and under trap with a 1 ns largest step (2.485 us), and ran its 8 periods under gear with a
+1 ns largest step: 2.366 mW at tt (2.058 core, 0.309 feedback rail) in about 22 CPU minutes, over the
+bench's budget of 20. The power bench now runs gear with a 1 ns largest step; the cause of the stops is
+not found.
 
 The project's goals on loop and power-up figures were never judged: signoff's goals read only the
 figures of [[spec]] rows, and it runs no bench that no row uses, so the power-up bench did not run at

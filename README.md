@@ -44,13 +44,14 @@ run. Open rows are listed in `signoff/pending` with their reasons.
 | smallest gap around a pull-up (ns) | 2.71 | 4.26 | 2.48 | 1.70 | pulse_area |
 | a_fb (g), feedback-path run | 3.668 | 3.027 | 4.360 | 4.370 | loop |
 | largest HV gate and drain stress, VGS / VDS, feedback-path run (V) | 2.94 / 2.94 | 2.64 / 2.66 | 3.08 / 3.14 | 3.25 / 3.25 | loop |
-| power (≤ 3 mW, tt) | stopped | | | | power |
+| power (≤ 3 mW, tt) | 2.366 | | | | power, the sign-off deck at gear and a 1 ns largest step |
 
 Every ota instance now has at least 66 dB at the output common mode that its own CMFB reaches in the
 chain (front end 0.41 to 0.51 V, integrators 0.43 to 0.60 V), in five held phases after four periods of
-the chain's own phases (benches/ota_ac.py). The power bench stopped with "timestep too small" at 2.985 us
-in the kit-cell logic; before the front end's ota was changed it drew 2.103 mW at tt (1.792 core, 0.311
-feedback rail, `signoff sim` of the power bench at 14444bf). The noise figure is an estimate from .noise:
+the chain's own phases (benches/ota_ac.py). In the sign-off run the power bench stopped with "timestep too small"
+at 2.985 us in the kit-cell logic under trap; the same deck under gear with a 1 ns largest step, the
+bench's setting now, ran through and drew 2.366 mW at tt (2.058 core, 0.309 feedback rail) in about 22
+CPU minutes (design run of the sign-off deck, edited by hand). The noise figure is an estimate from .noise:
 each stage's spectrum is counted in the band as the sampling leaves it, and integrator1 is chopped.
 
 Whole loop on transistors, 300 periods from the static start (the mass at rest at x = 0 and integrator1
