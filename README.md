@@ -104,7 +104,7 @@ writes doc/crossed_corners.rst.
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top subcircuit dilate_loop |
-| benches/ | ngspice decks, the command benches (loop, power), their measurements, the cosimulation wrapper and the crossed-corner sweep |
+| benches/ | ngspice decks, the command benches (loop, power, ota_ac, pulse_area), their measurements, the cosimulation wrapper and the crossed-corner sweep |
 | rtl/ | the logic in SystemVerilog, its pin order, its Yosys script and the gate-to-SPICE converter |
 | model/ | the cycle-level study that set the coefficients A to E |
 | signoff/ | the sign-off configuration, the copied limits and the pending list |
