@@ -535,7 +535,7 @@ without the start's charge pulse (design runs of the sign-off deck, edited by ha
 bench now runs at reltol 2e-3.
 
 trtol 7 at reltol 2e-3 was then run over 300 periods (the loop deck that the sign-off command wrote,
-edited by hand). The ss_cold run stopped with "timestep too small" at 121.52 us, 2.2 ns after the clock
+edited by hand, schematic). The ss_cold run stopped with "timestep too small" at 121.52 us, 2.2 ns after the clock
 edge that starts period 241, and took 3270 Newton iterations a period, so trtol 7 removed neither the
 stop nor fitted the budget. The tt run at +1 g at the bench's settings was rerun to its stop at 34.4549
 us with the comparator's nodes saved. At the stop the latch was regenerating in steps of about 160 ps
@@ -558,7 +558,7 @@ deck, each edited by hand, told the stop's kind apart:
 
 A stop that no Newton limit moves and that both integration methods meet is the step control's, so
 the loop bench now runs at reltol 1e-3 with trtol 20 and rshunt 1e12.
-In the next sign-off run (commit 4524123) seven of the eight loop runs finished, main_tt among them,
+In the next sign-off run (commit 4524123, schematic) seven of the eight loop runs finished, main_tt among them,
 and the ff_cold run stopped at 118.46 us, 1.9 ns after a half tick 28, with no node named. reltol 1e-3
 moved the stops and did not remove them, and it took the runs over their CPU budget. The cause is still
 not found.
@@ -566,15 +566,15 @@ not found.
 The power bench stopped again under gear at reltol 2e-3, at 2.236 us, naming the static code node
 cint4; itl4 100 gave the same stop. A 1 ns largest step and trap each ran past it, and trap ran all
 12 periods. Over periods 1 to 3 the two gave the same core power within 0.15% and the same feedback
-power within 0.1% (design runs of the sign-off deck, edited by hand), so the kit-cell logic runs under
+power within 0.1% (design runs of the sign-off deck, edited by hand, schematic), so the kit-cell logic runs under
 trap. Its bench averages periods 3 to 7 of 8 to keep within its CPU budget; at tt it gave 2.103 mW in
 19.1 CPU minutes with the machine shared (``signoff sim`` of the power bench, schematic).
 With the regulated front-end ota merged, the power bench under trap stopped again in the sign-off
-run of commit 4524123, at 2.985 us with ngspice naming the static code node cfb1b. That instant is 1.1 ns
+run of commit 4524123 (schematic), at 2.985 us with ngspice naming the static code node cfb1b. That instant is 1.1 ns
 after a rising clock edge, where only the logic's tick counter and its flops switch, and both stops
 named a node that does not move. That deck, edited by hand, stopped again under trap at reltol 1e-3
 (2.048 us) and under trap with a 1 ns largest step (2.485 us), and ran its 8 periods under gear with a
-1 ns largest step: 2.366 mW at tt (2.058 core, 0.309 feedback rail) in about 22 CPU minutes, over the
+1 ns largest step: 2.366 mW at tt (schematic) (2.058 core, 0.309 feedback rail) in about 22 CPU minutes, over the
 bench's budget of 20. The power bench now runs gear with a 1 ns largest step; the cause of the stops is
 not found.
 

@@ -34,7 +34,7 @@ plan and the specification, with no simulation. X1 is the check at the crossed c
      - serious
      - C_FB1 follows the held bit, so only a change of bit moves charge and D has no DC.
      - loop bench (whole_loop, main_tt). Exists: seven of eight runs finished in the sign-off run of
-       4524123, within 0.0087 of the static density; the ff_cold run stopped. The model's
+       4524123 (schematic), within 0.0087 of the static density; the ff_cold run stopped. The model's
        static-balance check is not built yet.
    * - R4
      - A bit that changes inside the force pulse moves the pulse edge by the comparator's decision
@@ -88,8 +88,9 @@ plan and the specification, with no simulation. X1 is the check at the crossed c
      - Integrator summing nodes at VDD/2 starve a PMOS input pair at ss_cold.
      - serious
      - Summing nodes at vcm_fe.
-     - ota_ac (integrator_pm, tail saturation margin of 151 mV at ss_cold on the cells' own loops). Exists. whole_loop_swing at
-       ss_cold exists, with the runs not finishing yet.
+     - ota_ac (integrator_pm, tail saturation margin of 150 mV at ss_cold on the cells' own loops,
+       sign-off run of 4524123, schematic). Exists. whole_loop_swing at ss_cold: 0.347 V in the same
+       run. Exists.
    * - R13
      - A 0.5 ns sense edge pulls the summing nodes to -0.7 V.
      - minor
@@ -126,12 +127,11 @@ plan and the specification, with no simulation. X1 is the check at the crossed c
      - serious
      - At least 66 dB in every instance at its own output common mode.
      - ota_ac prints each instance's DC gain at the output common mode that the cell's own CMFB
-       reaches in the chain (R19). The integrators' ota has regulated nMOS cascodes: 67.8 to 75.3 dB
-       over the four corners (``signoff sim`` of ota_ac on the cells, schematic). The front end's ota
-       (ota_fe) now has them too, and a sink replica that puts its output at vcm_out: 74.2, 70.3, 75.7
-       and 77.9 dB at tt, ss_hot, ss_cold and ff_cold in a design deck of the cell with its outputs
-       held at 0.4 of VDD (schematic). The first cut's folded cascode gave 41.1 to 46.5 dB on the
-       cells' own loops.
+       reaches in the chain (R19). The integrators' ota has regulated nMOS cascodes: 67.8 to 75.7 dB
+       over the four corners. The front end's ota (ota_fe) now has them too, and a sink replica that
+       puts its output near vcm_out: 74.2, 70.2, 75.7 and 77.9 dB at tt, ss_hot, ss_cold and ff_cold at
+       outputs of 0.41 to 0.51 V (sign-off run of 4524123, schematic). The first cut's folded cascode
+       gave 41.1 to 46.5 dB on the cells' own loops (``signoff sim`` of ca75bba, schematic). Exists.
    * - R18
      - The front end misses 0.1% settling at every corner.
      - serious
@@ -151,7 +151,7 @@ plan and the specification, with no simulation. X1 is the check at the crossed c
        periods and holds the gates of half ticks 2, 5, 10, 20 and 30. Middlebrook's double injection
        gives the differential and common-mode loops, and each instance's DC gain is taken at the output
        common mode that its CMFB reached in the run. tests/test_ota_ac.py holds the known-answer tests.
-       Figures in README.md (``signoff sim`` of the ota_ac bench, schematic). Exists.
+       Figures in README.md (sign-off run of 4524123, schematic). Exists.
    * - R20
      - A whole-loop run costs four times what CI can give.
      - serious
@@ -159,7 +159,10 @@ plan and the specification, with no simulation. X1 is the check at the crossed c
        settings chosen against a reference run.
      - loop bench prints mos_devices, iterations_per_period, accepted_per_period and cpu_loop_min;
        doc/simulation_budget.rst records them, and the 300-period reference run at reltol 1e-3 and
-       trtol 7 gave the same density as the bench's settings (0.315 both). Exists.
+       trtol 7 gave the same density as the settings of that time, reltol 2e-3 and trtol 20 (0.315
+       both, schematic). At reltol 1e-3 and trtol 20, the bench's setting since the decision stops,
+       the runs took 66.2 to 72.7 CPU minutes and 2778 to 2914 iterations a period (sign-off run of
+       4524123, schematic), over the budget of 60 minutes and 2300; listed in signoff/pending.
    * - R21
      - vcm_fe is kicked by about 50 mV every period.
      - minor
@@ -236,8 +239,8 @@ plan and the specification, with no simulation. X1 is the check at the crossed c
      - Pull-up enable interlocked at the HV side with the shifted iso and pull-down gates
        (level_shifter_bbm).
      - loop bench (sum_peak_v, held by the project's row loop_summing_peak at the sg13_lv rating of
-       1.65 V): 0.55 to 0.67 V in the seven 300-period runs that finished in the sign-off run of 4524123.
-       Exists.
+       1.65 V): 0.55 to 0.67 V in the seven 300-period runs that finished in the sign-off run of 4524123
+       (schematic). Exists.
    * - X1
      - The locked corners never cross slow devices with the lowest feedback rail, fast devices with
        low supply and heat, or devices against passives.
