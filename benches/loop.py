@@ -40,7 +40,7 @@ def environment():
     needed = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VHV", "SIGNOFF_CORNER"]
     missing = [name for name in needed if not os.environ.get(name)]
     if missing:
-        sys.exit(f"loop: missing {' '.join(missing)}")
+        raise measure.MeasureError(f"missing {' '.join(missing)}")
     return {
         "dir": Path(os.environ["SIGNOFF_DIR"]),
         "header": os.environ["SIGNOFF_HEADER"],
@@ -64,7 +64,7 @@ def run_spice(deck, folder, name):
 
     bad = re.search(r"(?im)^.*(error|timestep too small|simulation\(s\) aborted|cannot|not found).*$", text)
     if done.returncode != 0 or bad:
-        sys.exit(f"loop: ngspice {name} failed: {bad.group(0) if bad else 'exit ' + str(done.returncode)} (see {log})")
+        raise measure.MeasureError(f"ngspice {name} failed: {bad.group(0) if bad else 'exit ' + str(done.returncode)} (see {log})")
     return children.children_user + children.children_system
 
 
