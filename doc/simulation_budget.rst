@@ -119,9 +119,9 @@ and ten runs sharing the 8 cores, seven of the eight runs finished in 66.2 to 72
 to 2914 iterations and 730 to 762 accepted points a period; ss_cold took 72.7 minutes and about 76
 minutes of wall time. The ff_cold run stopped at a comparator decision at 118.46 us. The budget of 60
 CPU minutes and 2300 iterations is missed, and the loop bench's minutes are 110, 1.5 times the ss_cold
-run. The loop bench is listed first in the configuration, so that its eight runs start together and
-the short benches share the two remaining slots; the whole sign-off run (`.ci/run`) took 106 minutes with
-the loop bench listed after settle and ota_ac.
+run. The whole sign-off run (``.ci/run``) took 106 minutes, because the sign-off command starts the
+settle and ota_ac runs before the loop's; listing the loop bench first in the configuration did not
+change that order.
 
 Reference run
 -------------
