@@ -1,7 +1,7 @@
 Crossed corners
 ===============
 
-Written by benches/crossed.py (``make crossed``) from `signoff sim` runs of commit 73cceb2 on the
+Written by benches/crossed.py (``make crossed``) from `signoff sim` runs of commit 1bab9f6 on the
 schematic, with the corners below added to a copy of the limits under build/crossed. The
 locked corners are unchanged, and these runs are not part of CI. A row that the run judged
 missed is named in the last column; the feedback-path run (the loop bench with
@@ -76,15 +76,15 @@ LOOP_CYCLES=0) judges no row of its own.
      - Rows
    * - ss_cold_lowrail
      - settle
-     - error_pct 0.0940279
+     - error_pct 0.0543923
      - ran
    * - ss_cold_lowrail
      - ota_ac
-     - pm_cds_deg 83.2707, pm_int_deg 82.9241, pm_integrator_deg 67.7087
+     - pm_cds_deg 97.22, pm_int_deg 88.97, pm_integrator_deg 68.9
      - ran
    * - ss_cold_lowrail
      - noise
-     - accel_ug_rthz 2.21
+     - accel_ug_rthz 2.095
      - ran
    * - ss_cold_lowrail
      - loop
@@ -92,19 +92,19 @@ LOOP_CYCLES=0) judges no row of its own.
      - ran
    * - ss_cold_lowrail
      - powerup
-     - stator_peak_vhv_first_v 4.3501170396e-02, stator_peak_vdd_first_v 2.7304345132e-02
+     - stator_peak_vhv_first_v 4.3504243265e-02, stator_peak_vdd_first_v 2.7304688097e-02
      - ran
    * - ff_hot_lowsupply
      - settle
-     - error_pct 0.0860439
+     - error_pct 0.0433643
      - ran
    * - ff_hot_lowsupply
      - ota_ac
-     - pm_cds_deg 85.4786, pm_int_deg 84.9218, pm_integrator_deg 68.7903
+     - pm_cds_deg 77.35, pm_int_deg 72.4, pm_integrator_deg 66.59
      - ran
    * - ff_hot_lowsupply
      - noise
-     - accel_ug_rthz 3.111
+     - accel_ug_rthz 3.412
      - missed electronic_noise
    * - ff_hot_lowsupply
      - loop
@@ -112,19 +112,19 @@ LOOP_CYCLES=0) judges no row of its own.
      - ran
    * - ff_hot_lowsupply
      - powerup
-     - stator_peak_vhv_first_v 2.7259432506e-02, stator_peak_vdd_first_v 2.5718229682e-02
+     - stator_peak_vhv_first_v 2.7259965307e-02, stator_peak_vdd_first_v 2.5724683622e-02
      - ran
    * - tt_wcs
      - settle
-     - error_pct 0.0739232
+     - error_pct 0.00861818
      - ran
    * - tt_wcs
      - ota_ac
-     - pm_cds_deg 85.326, pm_int_deg 82.2815, pm_integrator_deg 66.0024
+     - pm_cds_deg 89.06, pm_int_deg 82.79, pm_integrator_deg 70.05
      - ran
    * - tt_wcs
      - noise
-     - accel_ug_rthz 2.336
+     - accel_ug_rthz 2.29
      - ran
    * - tt_wcs
      - loop
@@ -132,19 +132,19 @@ LOOP_CYCLES=0) judges no row of its own.
      - ran
    * - tt_wcs
      - powerup
-     - stator_peak_vhv_first_v 3.5843232815e-02, stator_peak_vdd_first_v 2.3939017484e-02
+     - stator_peak_vhv_first_v 3.5844598424e-02, stator_peak_vdd_first_v 2.3940800680e-02
      - ran
    * - tt_bcs
      - settle
-     - error_pct 0.0317542
+     - error_pct 0.0298896
      - ran
    * - tt_bcs
      - ota_ac
-     - pm_cds_deg 85.297, pm_int_deg 83.3575, pm_integrator_deg 66.9703
+     - pm_cds_deg 83.95, pm_int_deg 78.55, pm_integrator_deg 67.53
      - ran
    * - tt_bcs
      - noise
-     - accel_ug_rthz 2.378
+     - accel_ug_rthz 2.342
      - ran
    * - tt_bcs
      - loop
@@ -152,39 +152,39 @@ LOOP_CYCLES=0) judges no row of its own.
      - ran
    * - tt_bcs
      - powerup
-     - stator_peak_vhv_first_v 3.6771779187e-02, stator_peak_vdd_first_v 2.3950347309e-02
+     - stator_peak_vhv_first_v 3.6772986489e-02, stator_peak_vdd_first_v 2.3933795313e-02
      - ran
    * - ss_bcs
      - settle
-     - error_pct 0.183263
-     - missed fe_settling fe_settling_4mhz
+     - error_pct 0.0278804
+     - ran
    * - ss_bcs
      - ota_ac
-     - pm_cds_deg 85.0407, pm_int_deg 84.254, pm_integrator_deg 67.6972
+     - pm_cds_deg 87.61, pm_int_deg 83.17, pm_integrator_deg 66.93
      - ran
    * - ss_bcs
      - noise
-     - accel_ug_rthz 2.812
+     - accel_ug_rthz 2.789
      - ran
    * - ss_bcs
      - loop
-     - a_fb_g 3.0271, fbpath_hv_vgs_max_v 2.6336, fbpath_hv_vgd_max_v 2.6332, fbpath_hv_vds_max_v 2.6585
+     - a_fb_g 3.0271, fbpath_hv_vgs_max_v 2.6336, fbpath_hv_vgd_max_v 2.6332, fbpath_hv_vds_max_v 2.6582
      - ran
    * - ss_bcs
      - powerup
-     - stator_peak_vhv_first_v 3.5676806813e-02, stator_peak_vdd_first_v 2.5006556876e-02
+     - stator_peak_vhv_first_v 3.5677188839e-02, stator_peak_vdd_first_v 2.5001753893e-02
      - ran
    * - sf
      - settle
-     - error_pct 0.0539687
+     - error_pct 0.017974
      - ran
    * - sf
      - ota_ac
-     - pm_cds_deg 85.1752, pm_int_deg 82.4688, pm_integrator_deg 66.2887
+     - pm_cds_deg 87.8, pm_int_deg 81.92, pm_integrator_deg 68.89
      - ran
    * - sf
      - noise
-     - accel_ug_rthz 2.347
+     - accel_ug_rthz 2.301
      - ran
    * - sf
      - loop
@@ -192,19 +192,19 @@ LOOP_CYCLES=0) judges no row of its own.
      - ran
    * - sf
      - powerup
-     - stator_peak_vhv_first_v 3.3095869646e-02, stator_peak_vdd_first_v 2.1952256607e-02
+     - stator_peak_vhv_first_v 3.3096529594e-02, stator_peak_vdd_first_v 2.1951421793e-02
      - ran
    * - fs
      - settle
-     - error_pct 0.0459693
+     - error_pct 0.0197633
      - ran
    * - fs
      - ota_ac
-     - pm_cds_deg 85.4475, pm_int_deg 83.0256, pm_integrator_deg 66.4718
+     - pm_cds_deg 85.36, pm_int_deg 79.65, pm_integrator_deg 69.22
      - ran
    * - fs
      - noise
-     - accel_ug_rthz 2.376
+     - accel_ug_rthz 2.338
      - ran
    * - fs
      - loop
@@ -212,5 +212,5 @@ LOOP_CYCLES=0) judges no row of its own.
      - ran
    * - fs
      - powerup
-     - stator_peak_vhv_first_v 3.9606937600e-02, stator_peak_vdd_first_v 2.6601767930e-02
+     - stator_peak_vhv_first_v 3.9608478228e-02, stator_peak_vdd_first_v 2.6606296125e-02
      - ran

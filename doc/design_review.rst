@@ -83,7 +83,9 @@ plan and the specification, with no simulation. X1 is the check at the crossed c
      - serious
      - No HV gate swings the full vhv; HV gate rails from bias; rated channel lengths.
      - loop bench (hv_vgs_max_v and hv_vds_max_v, held by the project's rows loop_hv_vgs and
-       loop_hv_vds). Exists; both are missed at ss_cold (3.45 V and 3.646 V), see R15.
+       loop_hv_vds). Exists. Before the stacked switches both were missed at ss_cold (3.45 V and
+       3.646 V); with them, 2.62 to 3.08 V in the seven runs that finished in the sign-off run of
+       4524123 (schematic), and the ff_cold run stopped before its figures (see R15).
    * - R12
      - Integrator summing nodes at VDD/2 starve a PMOS input pair at ss_cold.
      - serious
@@ -246,9 +248,8 @@ plan and the specification, with no simulation. X1 is the check at the crossed c
        low supply and heat, or devices against passives.
      - serious
      - Run each block's shortest bench once at seven crossings, outside CI.
-     - ``make crossed`` (benches/crossed.py, doc/crossed_corners.rst), run on commit 73cceb2 on the
-       schematic: electronic_noise 3.111 ug/rtHz with ff devices at 1.08 V and 85 C and fe_settling
-       0.183% with ss devices and bcs passives are missed and listed in signoff/pending. With the
-       regulated ota_fe (``signoff sim`` of commit 4437a74 at those two crossings, schematic)
-       fe_settling is 0.0279% with ss devices and bcs passives, and electronic_noise 3.412 ug/rtHz
-       with ff devices at 1.08 V and 85 C, still missed (doc/design_notes.rst). Exists.
+     - ``make crossed`` (benches/crossed.py, doc/crossed_corners.rst), run on commit 1bab9f6 on the
+       schematic: every bench ran at all seven crossings, and one row missed: electronic_noise, 3.412
+       ug/rtHz with ff devices at 1.08 V and 85 C (an estimate from .noise), listed in signoff/pending.
+       fe_settling, which the run of 73cceb2 missed with ss devices and bcs passives (0.183%), is
+       0.0279% there with the regulated ota_fe. Exists.

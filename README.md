@@ -77,10 +77,10 @@ devices. The CPU minutes were measured with ten simulations sharing the 8 cores 
 
 ![main_tt: the loop at tt and -1.5 g, sign-off run of 4524123, plotted by benches/loop.py](doc/loop_tt_m1g5.png)
 
-At the crossed corners (`make crossed`, doc/crossed_corners.rst, commit 73cceb2, before the front end's
-ota was changed) every short bench ran, and two rows missed: electronic_noise (3.111 ug/rtHz with ff
-devices at 1.08 V and 85 C) and fe_settling (0.183% with ss devices and fast passives). With the present
-front end the second is 0.0279% and the first 3.412 ug/rtHz (design runs of the crossed decks, doc/design_review.rst and doc/design_notes.rst).
+At the crossed corners (`make crossed`, doc/crossed_corners.rst, run on commit 1bab9f6, schematic) every
+short bench ran at all seven crossings and one row missed: electronic_noise, 3.412 ug/rtHz (an estimate
+from .noise) with ff devices at 1.08 V and 85 C, against 3. The smallest phase margin there was 66.6 deg
+(integrator_pm, same corner) and the largest settling error 0.054% (ss devices, 1.08 V, -40 C, vhv 3.0 V).
 
 Rows of the model, the trim, the logic's own bench and flow, and the drawn front end are not built yet.
 
