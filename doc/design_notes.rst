@@ -562,6 +562,13 @@ In the next sign-off run (commit 4524123, schematic) seven of the eight loop run
 and the ff_cold run stopped at 118.46 us, 1.9 ns after a half tick 28, with no node named. reltol 1e-3
 moved the stops and did not remove them, and it took the runs over their CPU budget. The cause is still
 not found.
+The tt deck that stopped at 34.4549 us (reltol 2e-3, the deck that the sign-off command wrote, edited
+by hand) was then run with two other matrix settings. With ``pivrel=0.1`` it stopped at the same instant
+with nearly the same iteration count (307754 against 308376), and with KLU in place of Sparse it
+stopped at 31.9549 us, at the same phase of an earlier period, with "cause unrecorded". So the stop
+is not the pivoting of one solver. In every stop the last accepted step was about 160 ps long and the
+next attempt failed at every size down to 1.25e-20 s, while itl4 changed no count, so the step is
+cut for a reason other than the Newton limit; the source of that cut is not found.
 
 The power bench stopped again under gear at reltol 2e-3, at 2.236 us, naming the static code node
 cint4; itl4 100 gave the same stop. A 1 ns largest step and trap each ran past it, and trap ran all
