@@ -137,6 +137,17 @@ def peak_to_peak(times, values, start):
     return max(window) - min(window)
 
 
+def common_mode_error(times, positive, negative, reference, instants):
+    """Signed error of largest size of (positive + negative) / 2 against reference at the instants."""
+    if not instants:
+        raise MeasureError("no instants")
+    if not len(positive) == len(negative) == len(reference) == len(times):
+        raise MeasureError("waveforms and times differ in length")
+    errors = [(interpolate(times, positive, instant) + interpolate(times, negative, instant)) / 2
+              - interpolate(times, reference, instant) for instant in instants]
+    return max(errors, key=abs)
+
+
 def reference_density(accel_g, a_fb_g):
     """Ones density that balances accel_g against a mean feedback of a_fb_g."""
     if not a_fb_g > 0:

@@ -372,3 +372,29 @@ def test_peak_to_peak_skips_start_up():
     assert measure.peak_to_peak(times, values, 0.0) == pytest.approx(2.9)
     with pytest.raises(MeasureError):
         measure.peak_to_peak(times, values, 3.5)
+
+
+# front-end output common mode
+
+def test_common_mode_error_known_answer_and_sign():
+    times = [0.0, 1e-9, 2e-9]
+    reference = [0.48, 0.48, 0.48]
+    error = measure.common_mode_error(times, [0.6, 0.7, 0.6], [0.4, 0.1, 0.4], reference, [0.0])
+    assert error == pytest.approx(0.02)
+    error = measure.common_mode_error(times, [0.6, 0.7, 0.6], [0.4, 0.1, 0.4], reference, [1e-9])
+    assert error == pytest.approx(-0.08)
+
+
+def test_common_mode_error_picks_worst_in_both_orders():
+    times = [0.0, 1e-9]
+    reference = [0.5, 0.5]
+    low_first = measure.common_mode_error(times, [0.47, 0.52], [0.47, 0.52], reference, [0.0, 1e-9])
+    high_first = measure.common_mode_error(times, [0.52, 0.47], [0.52, 0.47], reference, [0.0, 1e-9])
+    assert low_first == pytest.approx(-0.03)
+    assert high_first == pytest.approx(-0.03)
+
+
+@pytest.mark.parametrize("negative, instants", [([0.5], [0.0]), ([0.5, 0.5], []), ([0.5, 0.5], [2e-9])])
+def test_common_mode_error_rejects_missing_input(negative, instants):
+    with pytest.raises(MeasureError):
+        measure.common_mode_error([0.0, 1e-9], [0.5, 0.5], negative, [0.5, 0.5], instants)
