@@ -114,7 +114,7 @@ def electrodes(bit):
 
 
 def feedback_path(env, folder):
-    """a_fb, HV device stress, shifter delays, stator settling, precharge and rail kicks of the feedback path."""
+    """a_fb, HV stress, shifter delays, stator settling, precharge, rail kicks and summing nodes of the feedback path."""
     template = (ROOT / "benches" / "fbpath.sp").read_text()
     body = template.split("\n", 1)[1]
     body = re.sub(r"(?is)^\.control.*?^\.endc\s*$", "", body, flags=re.M)
@@ -124,7 +124,8 @@ def feedback_path(env, folder):
     devices = fbpath_devices()
     # the precharge switches are the only sg13_lv devices of the deck that touch a stator's stack
     switches = {name: nodes for name, nodes in fbpath_devices(("sg13_lv_nmos",)).items() if name.startswith("xfb")}
-    watched = (["stator_p", "stator_n", "rotor", "pre", "xfbp.preg", "xfbn.preg", "vcm_fe"]
+    watched = (["stator_p", "stator_n", "rotor", "pre", "xfbp.preg", "xfbn.preg", "vcm_fe",
+                "sum_p", "sum_n", "fe_p", "fe_n", "xfe.vcm_out", "cds_r"]
                + [name for shifter in SHIFTERS for name in shifter[1:3]])
     terminals = {node for group in (devices, switches) for nodes in group.values() for node in nodes}
     nodes = watched + RAILS + sorted(terminals - set(watched + RAILS + ["0"]))
@@ -211,6 +212,14 @@ def feedback_path(env, folder):
 
     for rail in RAILS:
         figures[f"kick_{rail}_mv"] = measure.peak_to_peak(times, table[rail], period) * 1e3
+
+    # summing nodes over the whole record, front-end output common mode at the measured periods' reset samples
+    figures["sum_low_v"] = min(min(table["sum_p"]), min(table["sum_n"]))
+    figures["sum_peak_v"] = max(max(table["sum_p"]), max(table["sum_n"]))
+    samples = [time for time in measure.falling_edges(times, table["cds_r"], env["vdd"] / 2)
+               if period <= time < (len(FBPATH_BITS) - 1) * period]
+    figures["fe_cm_error_mv"] = measure.common_mode_error(times, table["fe_p"], table["fe_n"], table["xfe.vcm_out"],
+                                                          samples) * 1e3
     return figures, stress, cpu
 
 
@@ -463,7 +472,7 @@ def main():
     path_figures, stress, cpu_fbpath = feedback_path(env, folder)
     a_fb = path_figures["a_fb_g"]
     for name, value in path_figures.items():
-        print(f"{'fbpath_' if name.startswith('hv_') else ''}{name} = {value:.5g}")
+        print(f"{'fbpath_' if name.startswith(('hv_', 'sum_')) else ''}{name} = {value:.5g}")
     print(f"# feedback path: {stress}")
     print(f"cpu_fbpath_min = {cpu_fbpath / 60:.3g}")
     if CYCLES == 0:

@@ -29,6 +29,32 @@ def test_feedback_path_deck_lists_the_same_switches():
     assert len([name for name in devices if name.startswith(("xfbp.", "xfbn."))]) == 12
 
 
+def test_feedback_path_deck_holds_its_summing_nodes_through_the_front_end():
+    switches = loop.fbpath_devices(("sg13_lv_nmos",))
+    assert switches["xfe.xrstp"] == ("sum_p", "rst", "vcm_fe")
+    assert switches["xfe.xrstn"] == ("sum_n", "rst", "vcm_fe")
+    assert switches["xfe.xrsto"] == ("fe_p", "rst", "fe_n")
+    pair = loop.fbpath_devices(("sg13_lv_pmos",))
+    assert pair["xfe.xota.xmin1"][1] == "sum_p"
+    assert pair["xfe.xota.xmib"][1] == "ib_fe"
+
+    # no bench source, resistor or capacitor of the deck touches a summing node
+    deck = (loop.ROOT / "benches" / "fbpath.sp").read_text().splitlines()[1:]
+    for line in deck:
+        words = line.lower().split()
+        if words and words[0][0] in "rvceglib":
+            assert not {"sum_p", "sum_n"} & set(words[1:3]), line
+
+
+def test_feedback_path_deck_sets_the_loop_benchs_c_int_code():
+    deck = (loop.ROOT / "benches" / "fbpath.sp").read_text().lower()
+    for bit in range(loop.pins.CINT_BITS):
+        high = "{vdd}"
+        on = loop.CINT_CODE >> bit & 1
+        assert f"vcint{bit}_q cint{bit}_q_s 0 {high if on else 0}\n" in deck
+        assert f"vcint{bit}b cint{bit}b_s 0 {0 if on else high}\n" in deck
+
+
 def test_pulse_windows_skip_the_ends_and_sort_by_bit():
     starts = loop.pulse_windows([1, 1, 0, 0, 1, 0], 500e-9, 31.25e-9)
     assert starts[1] == pytest.approx([531.25e-9, 2031.25e-9])

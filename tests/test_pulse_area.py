@@ -129,11 +129,17 @@ def test_without_elements_drops_continuations():
 def test_analog_lines_keep_the_path_and_lose_the_logic_sources():
     lines, nets = pulse_area.analog_lines()
     names = [line.split()[0].lower() for line in lines if not line.startswith(("+", "."))]
-    assert {"xlsiso", "xlsupp", "xlsupn", "xfbp", "xfbn", "xexc", "n1", "xbias", "vdd", "vhv"} <= set(names)
-    assert not {"viso", "riso", "vup_n", "vdn_pb", "vsns", "vpre_phase"} & set(names)
-    assert not any(line.startswith("+") for line in lines)
+    assert {"xlsiso", "xlsupp", "xlsupn", "xfbp", "xfbn", "xexc", "n1", "xbias", "xfe", "vdd", "vhv"} <= set(names)
+    assert not {"viso", "riso", "vup_n", "vdn_pb", "vsns", "vpre_phase", "vrst", "rcds_r", "vclr", "vcint2_q",
+                "rcint2b"} & set(names)
+    # the only continuation lines left are the front end's
+    owners = []
+    for line in lines:
+        owners.append(owners[-1] if line.startswith("+") else line.split()[0].lower())
+    assert {owner for owner, line in zip(owners, lines) if line.startswith("+")} == {"xfe"}
+    codes = [f"cint{index}_q" for index in range(7)] + [f"cint{index}b" for index in range(7)]
     assert nets == sorted(["iso", "isob", "dn_p", "dn_pb", "dn_n", "dn_nb", "up_p", "up_pb", "up_n", "up_nb",
-                           "pre", "sns"])
+                           "pre", "sns", "rst", "cm1", "cm1b", "cm2", "cm2b", "cds_r", "cds_s", "clr", *codes])
 
 
 def test_decisions_arrive_early_or_late_before_their_period():
