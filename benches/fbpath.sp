@@ -15,7 +15,7 @@ rib_i2 vdd ib_i2 100k
 * logic requests and complements, bit 1 1 0 0 1 0, half tick h of 15.625 ns
 * iso h2 to h16, up h16 to h31, pull-down of the pulsed side h0 to h1 of the next period,
 * of the other side h17 to h1 of the next, pre h1 to h2, sns h7 to h15, rst h0 to h3, cm1 h1 to h3,
-* cm2 h4 to h32, cds_r h15 to h6 of the next, cds_s h7 to h14; clr falls at the first h0
+* cm2 h4 to h32, cds_r h15 to h6 of the next, cds_s h7 to h14, and clr falls at the first h0
 viso iso_s 0 pwl(0 0 31.25n 0 31.55n {vdd} 250n {vdd} 250.3n 0 531.25n 0 531.55n {vdd} 750n {vdd} 750.3n 0
 + 1031.25n 0 1031.55n {vdd} 1250n {vdd} 1250.3n 0 1531.25n 0 1531.55n {vdd} 1750n {vdd} 1750.3n 0 2031.25n 0
 + 2031.55n {vdd} 2250n {vdd} 2250.3n 0 2531.25n 0 2531.55n {vdd} 2750n {vdd} 2750.3n 0 3031.25n 0 3031.55n
@@ -155,12 +155,12 @@ cpad_r rotor vss 2p
 cpad_p stator_p vss 2p
 cpad_n stator_n vss 2p
 
-* the front end holds the summing nodes, through its reset switches during rst
+* front end, holding the summing nodes
 xfe sum_p sum_n fe_p fe_n s1p s1n s2p s2n excb rst cds_s cds_r
 + cint0_q cint1_q cint2_q cint3_q cint4_q cint5_q cint6_q cint0b cint1b cint2b cint3b cint4b cint5b cint6b
 + clr vcm_fe vcm_int ib_fe cm1 cm1b cm2 cm2b vdd vss frontend
 
-* integrators' summing nodes with their clear switches; a 20 pF cap_cmim stands in for each virtual
+* integrators' summing nodes and their clear switches. 20 pF of cap_cmim stands in for each virtual
 * ground, ten times the sampling capacitor, so a transfer moves it by a tenth of the front-end step
 xclr1p s1p clr vcm_fe vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xclr1n s1n clr vcm_fe vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -114,7 +114,7 @@ def electrodes(bit):
 
 
 def feedback_path(env, folder):
-    """a_fb, HV stress, shifter delays, stator settling, precharge, rail kicks and summing nodes of the feedback path."""
+    """a_fb, HV stress, shifter delays, stator settling, precharge, rail kicks and summing nodes of the path."""
     template = (ROOT / "benches" / "fbpath.sp").read_text()
     body = template.split("\n", 1)[1]
     body = re.sub(r"(?is)^\.control.*?^\.endc\s*$", "", body, flags=re.M)
@@ -213,7 +213,7 @@ def feedback_path(env, folder):
     for rail in RAILS:
         figures[f"kick_{rail}_mv"] = measure.peak_to_peak(times, table[rail], period) * 1e3
 
-    # summing nodes over the whole record, front-end output common mode at the measured periods' reset samples
+    # summing nodes, and the front end's output common mode at the measured periods' reset samples
     figures["sum_low_v"] = min(min(table["sum_p"]), min(table["sum_n"]))
     figures["sum_peak_v"] = max(max(table["sum_p"]), max(table["sum_n"]))
     samples = [time for time in measure.falling_edges(times, table["cds_r"], env["vdd"] / 2)
