@@ -428,6 +428,72 @@ not looked into.
 The feedback-path deck's operating point failed at ff_cold once the precharge gate's diode was added;
 node sets for the rails and the precharge gates fixed it.
 
+The feedback-path deck first held its summing nodes with a bench stand-in: two ideal 7 pF capacitors to
+excb in place of C_REF, and a voltage-controlled copy of vcm_fe through 1 kohm on each node, with the
+front-end ota's bias current drawn by a 20 kohm resistor. The deck now holds them through the frontend
+cell itself (ota_fe with its switched-capacitor CMFB, the reset switches to vcm_fe, C_REF, C_INT at the
+loop bench's code 44, the CDS switches and the clear), biased from the bias cell's ib_fe. Its phases are
+sources through 1.5 kohm on the sequencer's half ticks. Each of the integrators' summing nodes has its
+clear switch and a 20 pF cap_cmim in place of the virtual ground, ten times the sampling capacitor, and
+moved by under 9 mV over a design run at tt. The operating point is taken with the clear asserted, and
+the clear is released at the first period's start, as after the logic's reset. The deck has 198 MOS
+devices, 81 of them in the front end.
+
+With the front end in place, gmin stepping failed at tt, ss_hot and ff_cold, and at ff_cold source
+stepping failed too, which left a transient operating point. The pull-up stacks' middle nodes (xfbp.pu,
+xfbn.pu) float between pulses on less than abstol of leakage at -40 C. In an ss_cold run that converged
+with rshunt set, source stepping left them at 0.09 V, and the first pulse's gate edge pushed them to
+-0.18 V, 3.78 V of abs(VDS) on the outer pull-up. An initial condition of 1.5 V on both, within the 1.1
+to 1.8 V at which a pulse leaves them, lets gmin stepping converge at all four corners without rshunt. At
+reltol 1e-4 the run then took 1.85 CPU minutes at tt and 1.97 at ff_cold (44,400 Newton iterations at
+tt), so the deck now runs at reltol 3e-4 (32,700 iterations). Against reltol 1e-4 at tt and ff_cold this
+moved a_fb by at most 0.0001 g, the HV stress by at most 1.5 mV, the precharge nMOS's largest voltage by
+6 mV, every shifter delay by at most 7 ps and every kick by at most 0.6 mV.
+
+The front end's output common mode falls by 78 mV at tt and 91 mV at ff_cold about 13 ns after the clear
+releases, the start described for the integrators' ota under Front end and integrators, and the CMFB then
+recovers about a fifth of the error each period. At the reset sample of the first measured period it is
+still 15 to 30 mV below vcm_out (fe_cm_error_mv), and 4 to 12 mV in the last period. The deck keeps six
+periods, because rst resets the summing nodes to vcm_fe in every period whatever the output common mode.
+The figures in the table below agree with the stand-in's except the summing nodes' range and the
+precharge error, and no other figure of the run moves by more than 3% (vnr's kick, 0.43 mV at most) or
+0.05 ns. Settling the common mode within 5 mV would take six to nine more periods, which the 2-minute
+budget does not allow. The stators' precharge level is unchanged (0.359 V at tt), but vcm_fe now sits at
+0.352 to 0.355 V as the precharge ends, against 0.344 V, so the precharge error fell from 15.1 to 7.2 mV
+at tt.
+
+The table gives the stand-in (commit 1bab9f6) and then the front end (commit b89a64b), from
+``LOOP_CYCLES=0 signoff sim signoff/dilate_loop.toml loop --corner ... --at accel_g=1 --samples 0``
+(schematic). The stand-in's lowest summing node was read from the saved waveforms, because that run
+did not print it. CPU minutes were measured with other simulations sharing the machine.
+
++----------------------------------+---------------+---------------+---------------+---------------+
+| Figure                           | tt            | ss_hot        | ss_cold       | ff_cold       |
++==================================+===============+===============+===============+===============+
+| a_fb (g)                         | 3.668, 3.668  | 3.027, 3.027  | 4.360, 4.360  | 4.370, 4.370  |
++----------------------------------+---------------+---------------+---------------+---------------+
+| largest HV abs(VGS) or abs(VGD)  | 2.944, 2.943  | 2.637, 2.636  | 3.082, 3.081  | 3.253, 3.253  |
+| (V)                              |               |               |               |               |
++----------------------------------+---------------+---------------+---------------+---------------+
+| largest HV abs(VDS) (V)          | 2.944, 2.943  | 2.658, 2.657  | 3.139, 3.139  | 3.253, 3.253  |
++----------------------------------+---------------+---------------+---------------+---------------+
+| lowest summing node (V)          | 0.104, 0.174  | 0.079, 0.130  | 0.211, 0.237  | 0.157, 0.231  |
++----------------------------------+---------------+---------------+---------------+---------------+
+| highest summing node (V)         | 0.737, 0.651  | 0.727, 0.615  | 0.622, 0.534  | 0.732, 0.692  |
++----------------------------------+---------------+---------------+---------------+---------------+
+| stator less vcm_fe as pre ends   | +15.1, +7.2   | +3.0, -4.9    | -9.7, -15.7   | +23.7, +14.6  |
+| (mV)                             |               |               |               |               |
++----------------------------------+---------------+---------------+---------------+---------------+
+| front-end output common mode     |        -20.6  |        -14.6  |        -22.3  |        -29.8  |
+| less vcm_out, measured periods   |               |               |               |               |
+| (mV)                             |               |               |               |               |
++----------------------------------+---------------+---------------+---------------+---------------+
+| CPU (min)                        | 0.81, 1.35    | 0.98, 1.39    | 1.02, 1.35    | 1.03, 1.41    |
++----------------------------------+---------------+---------------+---------------+---------------+
+
+Both summing nodes reach their lowest at the sense edge (half tick 7) and their highest at its return
+(half tick 15).
+
 ngspice's Verilator shim tests each output bit with ``1 << i`` on an int, so bit 32 and above of a port
 read as bit 0 and up. With the logic's 49 outputs on one port, cint and cfb and their complements
 followed other phases in every cosimulated loop run (cfb3b followed up_p, in a logic-only deck with the

@@ -49,7 +49,8 @@ plan and the specification, with no simulation. X1 is the check at the crossed c
      - sns overlapped fb, and C_REF returned with the stators isolated.
      - serious
      - sns falls after the sensed sample while iso is on; fb starts one tick after iso.
-     - settle bench (lowest summing-node voltage) and the loop bench's feedback-path run. Exist.
+     - settle bench (lowest summing-node voltage) and the loop bench's feedback-path run, which holds
+       the summing nodes through the front end's own reset path and prints their lowest voltage. Exist.
    * - R6
      - An nMOS pull-up stops a threshold below vhv, 1.79 g of mean force at ss_hot.
      - serious

@@ -15,11 +15,11 @@ Bench
 The logic (``rtl/sequencer.sv``) first runs alone in Icarus with the bench clock, a reset and a
 decision input that changes either 2 ns after cmp rises (early) or 6 ns before the clock edge that
 loads the bit register (late). The bench fails if any output is unknown after the reset asserts or
-if any edge of iso, up, dn, pre or sns leaves the half-tick grid by more than 1 ps. These edges then
-drive the feedback path of ``benches/fbpath.sp`` (bias, five level shifters, both fb_switch stacks,
-the excitation, the sensor with its 2 pF pads and the C_REF stand-in) in place of that deck's
-hand-written phases, each 1 ns after the logic's edge with a 0.3 ns ramp through 1.5 kohm, as the
-loop's cosimulation gives them. The held bits after the first, pulse-free period are 0, 1, 1, 0, 1,
+if any edge of the phases that the deck uses leaves the half-tick grid by more than 1 ps. These edges
+then drive the feedback path of ``benches/fbpath.sp`` (bias, five level shifters, both fb_switch
+stacks, the excitation, the sensor with its 2 pF pads, and the front end with its clear, phases and
+C_INT code) in place of that deck's hand-written phases, each 1 ns after the logic's edge with a
+0.3 ns ramp through 1.5 kohm, as the loop's cosimulation gives them. The held bits after the first, pulse-free period are 0, 1, 1, 0, 1,
 0, 0; the first pulse follows a period without one and is not counted. The six pulses that are
 counted hold each bit value after the same bit, after the other bit with an early decision, and after
 the other bit with a late one.
@@ -175,6 +175,12 @@ estimated wire loads:
      - 1.29
      - 1.38
      -
+
+Since then the deck holds its summing nodes through the front end instead of a stand-in of C_REF and
+vcm_fe (doc/design_notes.rst, Feedback path). At tt (``signoff sim signoff/dilate_loop.toml pulse_area
+--corner tt``, commit b89a64b, schematic) the difference came to -0.0014%, the spread to 0.0028%, a_fb
+to 3.668 g, the smallest gap to 2.71 ns and the overlap to 0 ns in 1.68 CPU minutes, against -0.0021%,
+0.0037%, 3.668 g, 2.71 ns and 0 ns in 1.41 minutes for the same run of commit 1bab9f6.
 
 The smallest gap is the pull-up's turn-on after iso opens, which the interlock in level_shifter_bbm
 sets. The pull-up to pull-down gap is the half tick between the pull-up's release at half tick 31 and
