@@ -1,11 +1,73 @@
-"""Flattening of the project's own subcircuits, enough to find device terminals."""
+"""Reading of the project's own subcircuits, enough to copy them and to find device terminals."""
 
-import re
 from pathlib import Path
 
 
 class NetlistError(ValueError):
     pass
+
+
+def statements(text, where):
+    """Lines of SPICE text with their continuations joined, less comments and blank lines."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(" $ ")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError(f"{where}: continuation before any line")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def definitions(lines, where):
+    """{name: (.subckt line's words, body lines)} and the lines outside any subcircuit.
+
+    A subcircuit may be defined twice only with the same text.
+    """
+    found, outside, current = {}, [], None
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise NetlistError(f"{where}: {current[0]} has no .ends")
+            current = (words[1].lower(), words, [])
+        elif keyword.startswith(".ends"):
+            if current is None:
+                raise NetlistError(f"{where}: .ends without .subckt")
+            name, header, body = current
+            if name in found and found[name] != (header, body):
+                raise NetlistError(f"{where}: two different definitions of {name}")
+            found[name] = (header, body)
+            current = None
+        elif current is not None:
+            current[2].append(line)
+        else:
+            outside.append(line)
+    if current is not None:
+        raise NetlistError(f"{where}: {current[0]} has no .ends")
+    return found, outside
+
+
+def split_header(header):
+    """Ports and parameters of a .subckt line's words."""
+    ports = [word for word in header[2:] if "=" not in word and word.lower() != "params:"]
+    parameters = [word for word in header[2:] if "=" in word]
+    return ports, parameters
+
+
+def split_element(line):
+    """(name, nodes, model, parameters) of an element line that ends its nodes with a model."""
+    words = line.split()
+    parameters = [word for word in words[1:] if "=" in word]
+    plain = [word for word in words[1:] if "=" not in word]
+    if len(plain) < 2:
+        raise NetlistError(f"no nodes and model in: {line}")
+    return words[0], plain[:-1], plain[-1].lower(), parameters
 
 
 def read_subcircuits(paths, top=None):
@@ -16,38 +78,23 @@ def read_subcircuits(paths, top=None):
     """
     subcircuits = {}
     outside = []
-    for order, path in enumerate(paths):
-        lines = []
-        text = Path(path).read_text().splitlines()
-        if top is not None and order == len(paths) - 1:
-            text = text[1:]
-        for raw in text:
-            line = raw.split(" $ ")[0].rstrip()
-            if not line or line.startswith("*"):
-                continue
-            if line.startswith("+"):
-                if not lines:
-                    raise NetlistError(f"{path}: continuation before any line")
-                lines[-1] += " " + line[1:]
-            else:
-                lines.append(line)
-        current = None
+
+    def elements(lines):
+        found = []
         for line in lines:
-            words = line.split()
-            keyword = words[0].lower()
-            if keyword == ".subckt":
-                ports = [word.lower() for word in words[2:] if "=" not in word and word.lower() != "params:"]
-                current = (words[1].lower(), ports, [])
-            elif keyword.startswith(".ends"):
-                if current is None:
-                    raise NetlistError(f"{path}: .ends without .subckt")
-                subcircuits[current[0]] = (current[1], current[2])
-                current = None
-            elif keyword[0] in "xn":
-                nodes = [word.lower() for word in words[1:] if "=" not in word]
-                (current[2] if current is not None else outside).append((keyword, nodes[:-1], nodes[-1]))
-        if current is not None:
-            raise NetlistError(f"{path}: {current[0]} has no .ends")
+            if line[0].lower() in "xn":
+                name, nodes, model, _ = split_element(line.lower())
+                found.append((name, nodes, model))
+        return found
+
+    for order, path in enumerate(paths):
+        text = Path(path).read_text()
+        if top is not None and order == len(paths) - 1:
+            text = text.split("\n", 1)[1] if "\n" in text else ""
+        found, rest = definitions(statements(text, path), path)
+        for name, (header, body) in found.items():
+            subcircuits[name] = ([port.lower() for port in split_header(header)[0]], elements(body))
+        outside += elements(rest)
     if top is not None:
         subcircuits[top] = ([], outside)
     return subcircuits
