@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """Force-pulse areas of both held bits and the switches' non-overlap, the feedback path driven by the logic."""
 
-import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import logic_phases  # noqa: E402
 import loop  # noqa: E402
 import measure  # noqa: E402
 import netlist  # noqa: E402
@@ -21,14 +20,10 @@ DECISIONS = [(0, "early"), (1, "early"), (1, "late"), (0, "early"), (1, "late"),
 EARLY_NS = 2.0
 LATE_NS = 6.0
 CMP_HALF = 28
-# reset asserts 1 ns in and, as in the loop, releases a quarter tick after a clock edge
-RESET_NS = 1.0
-RELEASE_TICKS = 1.25
 # the logic's outputs as the loop's cosimulation gives them: 1 ns late, 0.3 ns edges, through 1.5 kohm
 LOGIC_DELAY_NS = 1.0
 LOGIC_EDGE_NS = 0.3
 LOGIC_OHMS = "1.5k"
-EDGE_TOLERANCE_NS = 1e-3
 
 # outer device of each stack, the one whose gate is switched, its channel, and the gate drive at
 # which it counts as on: about 1 ua at the corner where it leaks most (doc/pulse_area.rst)
@@ -72,9 +67,7 @@ def without_elements(lines, drop):
 
 def timing(env):
     """Half tick, reset release, start of the first period and end of the record, in ns."""
-    half = 1e3 / env["fs_mhz"] / (2 * loop.TICKS)
-    release = RELEASE_TICKS * 2 * half
-    first = (math.floor(release / (2 * half) - 0.5) + 1.5) * 2 * half
+    half, release, first = logic_phases.clock(env["fs_mhz"])
     stop = first + (len(DECISIONS) + 1) * 2 * loop.TICKS * half + 3 * half
     return half, release, first, stop
 
@@ -97,91 +90,6 @@ def decision_changes(env):
     return changes
 
 
-def logic_bench(env):
-    """An Icarus bench of the logic that prints its output vector at every change."""
-    half, release, _, stop = timing(env)
-    steps, now = [], 0.0
-    for time, level in decision_changes(env)[1:]:
-        steps.append(f"    #{time - now:.4f} decision = 1'b{level};")
-        now = time
-    codes = f"{len(loop.pins.INPUTS) - 11}'d{loop.CFB_CODE}, 7'd{loop.CINT_CODE}"
-    return "\n".join([
-        "`timescale 1ns/1ps",
-        "module pulse_area_tb;",
-        f"  logic [{len(loop.pins.INPUTS) - 1}:0] in_vec;",
-        f"  logic [{len(loop.pins.OUTPUTS) - 1}:0] out_vec;",
-        "  logic clk = 1'b0;",
-        "  logic rst_n = 1'b1;",
-        f"  logic decision = 1'b{DECISIONS[0][0]};",
-        "  sequencer dut (.in_vec(in_vec), .out_vec(out_vec));",
-        f"  assign in_vec = {{{codes}, 1'b1, decision, rst_n, clk}};",
-        f"  always #{half:.4f} clk = ~clk;",
-        '  always @(out_vec) $display("%.4f %b", $realtime, out_vec);',
-        f"  initial begin #{RESET_NS:.4f} rst_n = 1'b0; #{release - RESET_NS:.4f} rst_n = 1'b1; end",
-        "  initial begin",
-        *steps,
-        f"    #{stop - now:.4f} $finish;",
-        "  end",
-        "endmodule",
-        "",
-    ])
-
-
-def logic_events(text, half, release, nets):
-    """{net: (level in reset, [change times in ns])} from the bench's printout, every change on a half tick.
-
-    The outputs must be known from the reset's assertion, before it releases, to the end.
-    """
-    width = len(loop.pins.OUTPUTS)
-    # the last print at each instant stands, so that a change and its settling in one step count once
-    settled = {}
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) == 2 and re.fullmatch(r"[0-9]+\.[0-9]+", words[0]):
-            settled[float(words[0])] = words[1]
-    rows = sorted(settled.items())
-    known = [re.fullmatch(f"[01]{{{width}}}", bits) is not None for _, bits in rows]
-    if True not in known:
-        raise measure.MeasureError("the logic printed no known outputs")
-    rows = rows[known.index(True):]
-    if rows[0][0] >= release:
-        raise measure.MeasureError(f"the logic's outputs are unknown until {rows[0][0]} ns, after reset releases")
-    for time, bits in rows:
-        if not re.fullmatch(f"[01]{{{width}}}", bits):
-            raise measure.MeasureError(f"logic output {bits!r} at {time} ns is not {width} known bits")
-    events = {}
-    for net in nets:
-        if net not in loop.pins.OUTPUTS:
-            raise measure.MeasureError(f"{net} is no output of the logic")
-        column = width - 1 - loop.pins.OUTPUTS.index(net)
-        initial = level = int(rows[0][1][column])
-        changes = []
-        for time, bits in rows[1:]:
-            value = int(bits[column])
-            if value != level:
-                offset = time / half - round(time / half)
-                if abs(offset) * half > EDGE_TOLERANCE_NS:
-                    raise measure.MeasureError(f"{net} changes at {time} ns, off the half ticks")
-                changes.append(time)
-                level = value
-        events[net] = (initial, changes)
-    return events
-
-
-def phase_sources(events, vdd):
-    """A pwl source and series resistor for each logic net, each edge delayed and ramped as by the cosimulation."""
-    lines = []
-    for net, (initial, changes) in sorted(events.items()):
-        points, level = [(0.0, initial)], initial
-        for time in changes:
-            start = time + LOGIC_DELAY_NS
-            points += [(start, level), (start + LOGIC_EDGE_NS, 1 - level)]
-            level = 1 - level
-        pwl = " ".join(f"{time:.4f}n {value * vdd:.4g}" for time, value in points)
-        lines += [f"v{net}_logic {net}_s 0 pwl({pwl})", f"r{net}_logic {net}_s {net} {LOGIC_OHMS}"]
-    return lines
-
-
 def switch_devices():
     """{side: {switch: (drain, gate, source, channel, threshold)}} of the outer devices of both fb_switch stacks."""
     devices = loop.fbpath_devices(("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos"))
@@ -201,13 +109,8 @@ def run(env, folder):
     lines, nets = analog_lines()
 
     # the logic alone, for its phases
-    (folder / "pulse_area_tb.sv").write_text(logic_bench(env))
-    subprocess.run(["iverilog", "-g2012", "-o", "pulse_area_tb.vvp", str(ROOT / "rtl" / "sequencer.sv"),
-                    "pulse_area_tb.sv"], cwd=folder, check=True)
-    printout = subprocess.run(["vvp", "-n", "pulse_area_tb.vvp"], cwd=folder, check=True, capture_output=True,
-                              text=True).stdout
-    (folder / "pulse_area_tb.log").write_text(printout)
-    events = logic_events(printout, half, release, nets)
+    bench = logic_phases.bench(half, release, stop, decision_changes(env))
+    events = logic_phases.events(logic_phases.run(folder, "pulse_area_tb", bench), half, release, nets)
 
     switches = switch_devices()
     terminals = {node for side in switches.values() for device in side.values() for node in device[:3]}
@@ -219,7 +122,7 @@ def run(env, folder):
         f".include {env['netlist']}",
         *lines,
         "* the logic's phases, as its bench printed them",
-        *phase_sources(events, env["vdd"]),
+        *logic_phases.sources(events, env["vdd"], LOGIC_DELAY_NS, LOGIC_EDGE_NS, LOGIC_OHMS),
         "* logic wires as in dilate_loop",
         "xw_sns sns vss cparasitic c=20f",
         "xw_pre pre vss cparasitic c=30f",

@@ -1,11 +1,11 @@
 import os
 import shutil
-import subprocess
 import sys
 
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import logic_phases  # noqa: E402
 import measure  # noqa: E402
 import pulse_area  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -151,20 +151,22 @@ def test_decisions_arrive_early_or_late_before_their_period():
 WIDTH = len(pulse_area.loop.pins.OUTPUTS)
 
 
-def printout(rows):
+def printout(rows, done=True):
     lines = []
     for time, levels in rows:
         bits = ["0"] * WIDTH
         for name, level in levels.items():
             bits[WIDTH - 1 - pulse_area.loop.pins.OUTPUTS.index(name)] = str(level)
         lines.append(f"{time:.4f} {''.join(bits)}")
+    if done:
+        lines.append(f"{rows[-1][0]:.4f} done")
     return "\n".join(lines)
 
 
 def test_logic_events_known_edges():
     text = "0.0000 " + "x" * WIDTH + "\n" + printout([(1.0, {"iso": 0}), (31.25, {"iso": 1}), (31.25, {"iso": 0}),
                                                      (46.875, {"iso": 1}), (250.0, {"iso": 0})])
-    events = pulse_area.logic_events(text, 15.625, 39.0625, ["iso", "up_p"])
+    events = logic_phases.events(text, 15.625, 39.0625, ["iso", "up_p"])
     assert events["iso"] == (0, [46.875, 250.0])
     assert events["up_p"] == (0, [])
 
@@ -172,7 +174,14 @@ def test_logic_events_known_edges():
 def test_logic_events_reject_an_edge_off_the_half_ticks():
     text = printout([(1.0, {"up_p": 0}), (250.3, {"up_p": 1})])
     with pytest.raises(MeasureError):
-        pulse_area.logic_events(text, 15.625, 39.0625, ["up_p"])
+        logic_phases.events(text, 15.625, 39.0625, ["up_p"])
+
+
+def test_logic_events_reject_a_printout_cut_short():
+    rows = [(1.0, {"iso": 0}), (46.875, {"iso": 1})]
+    assert logic_phases.events(printout(rows), 15.625, 39.0625, ["iso"])["iso"] == (0, [46.875])
+    with pytest.raises(MeasureError, match="stops"):
+        logic_phases.events(printout(rows, done=False), 15.625, 39.0625, ["iso"])
 
 
 @pytest.mark.parametrize("text", [
@@ -184,18 +193,21 @@ def test_logic_events_reject_an_edge_off_the_half_ticks():
 ])
 def test_logic_events_reject_unknown_or_garbled_output(text):
     with pytest.raises(MeasureError):
-        pulse_area.logic_events(text, 15.625, 39.0625, ["iso"])
+        logic_phases.events(text + "\n100.0000 done\n", 15.625, 39.0625, ["iso"])
 
 
 def test_logic_events_reject_a_net_the_logic_lacks():
     with pytest.raises(MeasureError):
-        pulse_area.logic_events(printout([(1.0, {})]), 15.625, 39.0625, ["nonet"])
+        logic_phases.events(printout([(1.0, {})]), 15.625, 39.0625, ["nonet"])
 
 
 def test_phase_sources_delay_and_ramp_each_edge():
-    lines = pulse_area.phase_sources({"iso": (1, [100.0, 200.0])}, 1.2)
+    lines = logic_phases.sources({"iso": (1, [100.0, 200.0])}, 1.2, pulse_area.LOGIC_DELAY_NS, pulse_area.LOGIC_EDGE_NS,
+                                 pulse_area.LOGIC_OHMS)
     assert lines[0] == "viso_logic iso_s 0 pwl(0.0000n 1.2 101.0000n 1.2 101.3000n 0 201.0000n 0 201.3000n 1.2)"
     assert lines[1] == "riso_logic iso_s iso 1.5k"
+    held = logic_phases.sources({"iso": (1, [100.0])}, 1.2, 0.0, 0.3, "1.5k", dc=True)
+    assert held[0] == "viso_logic iso_s 0 dc 0 pwl(0.0000n 1.2 100.0000n 1.2 100.3000n 0)"
 
 
 DECISION_BITS = [bit for bit, _ in pulse_area.DECISIONS]
@@ -298,15 +310,19 @@ def test_switch_devices_are_the_outer_devices_of_both_stacks():
 def test_logic_bench_steers_each_held_bit_to_its_stator(tmp_path):
     if shutil.which("iverilog") is None:
         pytest.fail("iverilog is not installed")
-    (tmp_path / "tb.sv").write_text(pulse_area.logic_bench(ENV))
-    subprocess.run(["iverilog", "-g2012", "-o", "tb.vvp", str(pulse_area.ROOT / "rtl" / "sequencer.sv"), "tb.sv"],
-                   cwd=tmp_path, check=True)
-    text = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=tmp_path, check=True, capture_output=True, text=True).stdout
-    half, release, first, _ = pulse_area.timing(ENV)
-    events = pulse_area.logic_events(text, half, release, ["up_p", "up_n"])
+    half, release, first, stop = pulse_area.timing(ENV)
+    bench = logic_phases.bench(half, release, stop, pulse_area.decision_changes(ENV))
+    text = logic_phases.run(tmp_path, "tb", bench)
+    assert (tmp_path / "tb.log").read_text() == text
+    events = logic_phases.events(text, half, release, ["up_p", "up_n"])
     for index, bit in enumerate(DECISION_BITS, 1):
         pulsed = "up_n" if bit else "up_p"
         start = first + index * 500
         assert [start + 16 * half, start + 31 * half] == [time for time in events[pulsed][1]
                                                           if start <= time < start + 500]
     assert all(time >= first + 500 for name in ("up_p", "up_n") for time in events[name][1])
+
+
+def test_logic_run_fails_on_a_bench_that_does_not_build(tmp_path):
+    with pytest.raises(MeasureError, match="iverilog"):
+        logic_phases.run(tmp_path, "tb", "module logic_tb;\n  sequencer dut (.nopin(1'b0));\nendmodule\n")
