@@ -7,24 +7,25 @@ output pin (the differential loop) and on the cmfb node between the sense
 capacitors and the sink gates (the common-mode loop).  Middlebrook's double
 injection gives the loop gain from the two runs of each probe.
 
-The chain runs its own phases for WARM periods, so every cmfb settles on its
-own switched capacitors, and then holds the switch gates of one half tick.
+The chain runs the logic's phases for WARM periods, as rtl/sequencer.sv gives
+them in Icarus, so every cmfb settles on its own switched capacitors, and then
+holds the switch gates of one half tick.
 The nodes that only capacitors hold (summing nodes, cmfb nodes) keep the
 charge of that run through the operating point: each is tied to its final
 value by an inductor that is a short at dc and open in the sweep.
 """
 
 import array
-import cmath
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import logic_phases  # noqa: E402
+import loop  # noqa: E402
 import measure  # noqa: E402
+import netlist  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FS = 2e6
@@ -40,25 +41,6 @@ SWEEP = (10.0, 10e9, 40)
 OTAS = ("ota_fe", "ota", "ota_chopped")
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 CELLS = {"fe": "frontend", "i1": "integrator1", "i2": "integrator2"}
-
-# windows of the sequencer in half ticks, [first, last) wrapping at the period, with each
-# signal's level while the logic is in reset; chop and the bit turn over once a period
-WINDOWS = {
-    "rst_g": ((0, 3), 0),
-    "cm1": ((1, 3), 0),
-    "cm2": ((4, 32), 1),
-    "cds_r": ((15, 6), 1),
-    "cds_s": ((7, 14), 0),
-    "sns": ((7, 15), 0),
-    "int_s": ((15, 27), 0),
-    "int_r": ((28, 14), 1),
-    "iso": ((2, 16), 0),
-    "dn": ((17, 1), 1),
-    "pre": ((1, 2), 0),
-    "cmp": ((28, 32), 0),
-}
-COMPLEMENTS = {"cm1b": "cm1", "cm2b": "cm2", "int_sb": "int_s", "int_rb": "int_r", "isob": "iso", "dnb": "dn"}
-TOGGLES = {"chop": 28, "bitd": 0}
 
 # held half ticks: reset (cmfb refresh), the reset sample, the sensed sample, integrator2's
 # integration, and the integrators' hold with the comparator deciding and the chopper crossed
@@ -105,70 +87,16 @@ class BenchError(RuntimeError):
     pass
 
 
-def subcircuits(text):
-    """Map name -> (header words, body lines) of every subcircuit, continuation lines joined."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(" $ ")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise BenchError("continuation before any line")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
-    found = {}
-    current = None
-    for line in lines:
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if current is not None:
-                raise BenchError(f"{current[0]} has no .ends")
-            current = (words[1].lower(), words, [])
-        elif keyword.startswith(".ends"):
-            if current is None:
-                raise BenchError(".ends without .subckt")
-            name, header, body = current
-            if name in found and found[name] != (header, body):
-                raise BenchError(f"two different definitions of {name}")
-            found[name] = (header, body)
-            current = None
-        elif current is not None:
-            current[2].append(line)
-    if current is not None:
-        raise BenchError(f"{current[0]} has no .ends")
-    return found
-
-
-def split_instance(line):
-    """(name, nodes, model, parameters) of an x line."""
-    words = line.split()
-    parameters = [word for word in words[1:] if "=" in word]
-    plain = [word for word in words[1:] if "=" not in word]
-    if words[0][0].lower() != "x" or len(plain) < 2:
-        raise BenchError(f"not a subcircuit instance: {line}")
-    return words[0], plain[:-1], plain[-1].lower(), parameters
-
-
-def split_header(header):
-    """Ports and parameters of a .subckt line."""
-    ports = [word for word in header[2:] if "=" not in word and word.lower() != "params:"]
-    parameters = [word for word in header[2:] if "=" in word]
-    return ports, parameters
-
-
 def ota_copy(name, header, body):
     """The ota with its sink gates moved off the cmfb node onto a port of their own."""
-    ports, parameters = split_header(header)
-    if "ctrl" not in ports and not any("ctrl" in split_instance(line)[1] for line in body if line[0] in "xX"):
+    ports, parameters = netlist.split_header(header)
+    if "ctrl" not in ports and not any("ctrl" in netlist.split_element(line)[1] for line in body if line[0] in "xX"):
         raise BenchError(f"{name} has no cmfb node ctrl")
     lines = []
     moved = 0
     for line in body:
         if line[0] in "xX":
-            instance, nodes, model, values = split_instance(line)
+            instance, nodes, model, values = netlist.split_element(line)
             if model in MOS and len(nodes) == 4 and nodes[1].lower() == "ctrl":
                 nodes = [nodes[0], "ctrl_gate"] + nodes[2:]
                 line = " ".join([instance] + nodes + [model] + values)
@@ -182,12 +110,12 @@ def ota_copy(name, header, body):
 
 def cell_copy(name, header, body):
     """The cell with the loop probe at its one ota's pins and cmfb node."""
-    ports, parameters = split_header(header)
+    ports, parameters = netlist.split_header(header)
     lines = []
     otas = 0
     for line in body:
         if line[0] in "xX":
-            instance, nodes, model, values = split_instance(line)
+            instance, nodes, model, values = netlist.split_element(line)
             if model in OTAS:
                 otas += 1
                 if len(nodes) < 4:
@@ -204,9 +132,9 @@ def cell_copy(name, header, body):
     return "\n".join([head] + lines + [f".ends {name}_loop"])
 
 
-def loop_cells(text):
+def loop_cells(text, where="netlist"):
     """Copies of the three cells and of the otas they use, with the probe subcircuit."""
-    found = subcircuits(text)
+    found, _ = netlist.definitions(netlist.statements(text, where), where)
     parts = [PROBE.strip()]
     for ota in OTAS:
         if ota in found:
@@ -218,69 +146,38 @@ def loop_cells(text):
     return "\n\n".join(parts) + "\n"
 
 
-def level(window, half):
-    first, last = window
-    if first <= last:
-        return first <= half < last
-    return half >= first or half < last
+def logic_nets():
+    """The logic's outputs that the deck's elements name."""
+    text = (ROOT / "benches" / "ota_ac.sp").read_text().split("\n", 1)[1]
+    lines = netlist.statements(text, "ota_ac.sp")
+    names = {word.lower() for line in lines if not line.startswith(".") for word in line.split()[1:]}
+    return sorted(names & set(loop.pins.OUTPUTS))
 
 
-def schedule(signal, freeze_half, periods=None):
-    """(time, level) steps of one phase signal: reset levels until START, the sequence for
-    `periods` periods and then up to the held half tick, whose level it keeps."""
-    periods = WARM if periods is None else periods
-    base = COMPLEMENTS.get(signal, signal)
-    invert = base != signal
-    if base in WINDOWS:
-        window, idle = WINDOWS[base]
-    elif base in TOGGLES:
-        window, idle = None, 0
-    else:
-        raise BenchError(f"no schedule for {signal}")
-    if not 0 <= freeze_half < HALVES:
-        raise BenchError(f"held half tick {freeze_half} is outside the period")
+def logic_changes(folder):
+    """{net: (level in reset, [change times in ns])} of the logic, its first period starting at START.
 
-    def at(period, half):
-        if window is not None:
-            return int(level(window, half))
-        # the toggles turn over at their half tick, the first one in period 0
-        turned = period + (1 if half >= TOGGLES[base] else 0)
-        return turned % 2
-
-    steps = [(0.0, idle)]
-    for period in range(periods + 1):
-        for half in range(HALVES):
-            if period == periods and half > freeze_half:
-                break
-            steps.append((START + (period * HALVES + half) * HALF, at(period, half)))
-    merged = []
-    for time, value in steps:
-        value = 1 - value if invert else value
-        if not merged or merged[-1][1] != value:
-            merged.append((time, value))
-    return merged
+    The logic loads no bit in its first period, and from the next its held bit turns over once a period.
+    """
+    half, release, first = logic_phases.clock(FS / 1e6)
+    stop = first + (WARM + 1) * HALVES * half
+    decisions = [(0.0, 0)] + [(first + (period + 0.5) * HALVES * half, period % 2) for period in range(1, WARM)]
+    bench = logic_phases.bench(half, release, stop, decisions, fb_en=0)
+    found = logic_phases.events(logic_phases.run(folder, "ota_ac_tb", bench), half, release, logic_nets())
+    shift = START * 1e9 - first
+    return {net: (initial, [time + shift for time in changes]) for net, (initial, changes) in found.items()}
 
 
-def pwl(steps, vdd):
-    points = [f"0 {steps[0][1] * vdd:g}"]
-    for time, value in steps[1:]:
-        previous = points[-1].split()[1]
-        points.append(f"{time * 1e9:.4f}n {previous}")
-        points.append(f"{(time + EDGE) * 1e9:.4f}n {value * vdd:g}")
-    return " ".join(points)
+def held_gates(changes, phase):
+    """The changes up to and with the held half tick, after WARM periods."""
+    if not 0 <= PHASES[phase] < HALVES:
+        raise BenchError(f"held half tick {PHASES[phase]} is outside the period")
+    hold = (START + (WARM * HALVES + PHASES[phase]) * HALF) * 1e9 + logic_phases.EDGE_TOLERANCE_NS
+    return {net: (initial, [time for time in times if time <= hold]) for net, (initial, times) in changes.items()}
 
 
-def phase_sources(freeze_half, vdd):
-    lines = []
-    names = list(WINDOWS) + list(COMPLEMENTS) + list(TOGGLES) + ["chopb", "bitdb"]
-    for signal in names:
-        if signal in ("chopb", "bitdb"):
-            steps = [(time, 1 - value) for time, value in schedule(signal[:-1], freeze_half)]
-        else:
-            steps = schedule(signal, freeze_half)
-        held = steps[-1][1] * vdd
-        lines.append(f"v{signal} {signal}_s 0 dc {held:g} pwl({pwl(steps, vdd)})")
-        lines.append(f"r{signal} {signal}_s {signal} {BUFFER_OHM:g}")
+def phase_sources(gates, vdd):
+    lines = logic_phases.sources(gates, vdd, 0.0, EDGE * 1e9, f"{BUFFER_OHM:g}", dc=True)
     # clear until START, as the logic's reset
     clear = f"pwl(0 {vdd:g} {(START - 2 * HALF) * 1e9:.4f}n {vdd:g} {(START - 2 * HALF + EDGE) * 1e9:.4f}n 0)"
     clearb = f"pwl(0 0 {(START - 2 * HALF) * 1e9:.4f}n 0 {(START - 2 * HALF + EDGE) * 1e9:.4f}n {vdd:g})"
@@ -291,9 +188,9 @@ def phase_sources(freeze_half, vdd):
     return "\n".join(lines)
 
 
-def held_nodes(phase):
+def held_nodes(gates):
     nodes = list(HELD)
-    if not level(WINDOWS["rst_g"][0], PHASES[phase]):
+    if not logic_phases.final_level(gates["rst"]):
         nodes += HELD_FE
     return nodes
 
@@ -302,13 +199,13 @@ def hold_name(node):
     return "hold_" + re.sub(r"\W", "_", node)
 
 
-def run_control(phase, folder):
+def run_control(phase, folder, floating):
     """The run up to the held half tick and on; its last period goes to a raw file."""
     held = START + (WARM * HALVES + PHASES[phase] + 1) * HALF
     kept = held - HALVES * HALF - 2e-9
     lines = [".control", "set num_threads=1", f"tran 0.2n {held + HOLD:.6e} {kept:.6e} 2n",
              "set filetype=binary", f"write {folder / f'run_{phase}.raw'}", "let last = length(time) - 1"]
-    for index, node in enumerate(held_nodes(phase) + BIAS + list(OUTPUTS.values())):
+    for index, node in enumerate(floating + BIAS + list(OUTPUTS.values())):
         lines.append(f"let final{index} = v({node})[last]")
         lines.append(f"echo \"final {node} = $&final{index}\"")
     for key, node in OUTPUTS.items():
@@ -357,10 +254,11 @@ def sweep_control(phase, folder):
     return "\n".join(lines + [".endc", ".end"])
 
 
-def deck(env, phase, cells_path, final=None, start=None):
+def deck(env, phase, cells_path, changes, final=None, start=None):
     """The run's deck, or with the run's final voltages the deck of the sweeps, whose operating
     point starts from the voltages of every node at the run's end."""
     body = (ROOT / "benches" / "ota_ac.sp").read_text().split("\n", 1)[1]
+    gates = held_gates(changes, phase)
     parts = [
         f"ota_ac {phase}",
         f".include {env['header']}",
@@ -368,16 +266,16 @@ def deck(env, phase, cells_path, final=None, start=None):
         f".include {cells_path}",
         body,
         f"* switch gates of half tick {PHASES[phase]}, after {WARM} periods",
-        phase_sources(PHASES[phase], env["vdd"]),
+        phase_sources(gates, env["vdd"]),
     ]
     if final is None:
-        parts.append(run_control(phase, env["dir"]))
+        parts.append(run_control(phase, env["dir"], held_nodes(gates)))
         return "\n".join(parts) + "\n"
-    missing = [node for node in held_nodes(phase) + BIAS + list(OUTPUTS.values()) if node not in final]
+    missing = [node for node in held_nodes(gates) + BIAS + list(OUTPUTS.values()) if node not in final]
     if missing:
         raise BenchError(f"the run gave no final value of {' '.join(missing)}")
     parts.append("* the run's charge on the floating nodes and its bias levels, open in the sweeps")
-    for node in held_nodes(phase) + BIAS:
+    for node in held_nodes(gates) + BIAS:
         name = hold_name(node)
         parts.append(f"v{name} {name} 0 {final[node]:.9g}")
         parts.append(f"l{name} {name} {node} 1e12")
@@ -421,31 +319,9 @@ def loop_figures(folder, phase, key):
     }
 
 
-def environment():
-    needed = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VHV"]
-    missing = [name for name in needed if not os.environ.get(name)]
-    if missing:
-        sys.exit(f"ota_ac: missing {' '.join(missing)}")
-    return {
-        "dir": Path(os.environ["SIGNOFF_DIR"]).resolve(),
-        "header": os.environ["SIGNOFF_HEADER"],
-        "netlist": os.environ["SIGNOFF_NETLIST"],
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "vhv": float(os.environ["SIGNOFF_VHV"]),
-    }
-
-
-def run_spice(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    bad = re.search(r"(?im)^.*(error|timestep too small|simulation\(s\) aborted|cannot|not found).*$", output)
-    if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice {name}: {bad.group(0) if bad else 'exit ' + str(done.returncode)} (see {log})")
-    return output
+def spice(folder, name, text):
+    loop.run_spice(text, folder, name)
+    return (folder / f"{name}.log").read_text(errors="replace")
 
 
 def echoed(output, name):
@@ -509,18 +385,20 @@ def finals(output):
 
 
 def main():
-    env = environment()
-    folder = env["dir"]
+    env = loop.environment()
+    # the decks name their output files by full path, and ngspice runs in the folder
+    folder = env["dir"] = env["dir"].resolve()
     cells_path = folder / "loop_cells.spice"
-    cells_path.write_text(loop_cells(Path(env["netlist"]).read_text()))
+    cells_path.write_text(loop_cells(Path(env["netlist"]).read_text(), env["netlist"]))
+    changes = logic_changes(folder)
 
     results = {}
     tails = []
     for phase in PHASES:
-        run = run_spice(folder, f"run_{phase}", deck(env, phase, cells_path))
+        run = spice(folder, f"run_{phase}", deck(env, phase, cells_path, changes))
         final = finals(run)
         start = last_voltages(folder / f"run_{phase}.raw")
-        output = run_spice(folder, f"sweep_{phase}", deck(env, phase, cells_path, final, start))
+        output = spice(folder, f"sweep_{phase}", deck(env, phase, cells_path, changes, final, start))
         for key in CELLS:
             common = []
             for side in "pn":
@@ -537,18 +415,18 @@ def main():
             (tail,) = echoed(output, f"tail_{key}")
             tails.append(tail)
             results[phase, key] = loop_figures(folder, phase, key)
-            for loop in ("dm", "cm"):
-                margin = results[phase, key][loop]
+            for mode in ("dm", "cm"):
+                margin = results[phase, key][mode]
                 if margin is None:
-                    print(f"detail {phase} {key} {loop}: below unity at every frequency")
+                    print(f"detail {phase} {key} {mode}: below unity at every frequency")
                 else:
-                    print(f"ugf_{phase}_{key}_{loop}_mhz = {margin[0] / 1e6:.4g}")
-                    print(f"pm_{phase}_{key}_{loop}_deg = {margin[1]:.4g}")
+                    print(f"ugf_{phase}_{key}_{mode}_mhz = {margin[0] / 1e6:.4g}")
+                    print(f"pm_{phase}_{key}_{mode}_deg = {margin[1]:.4g}")
             if phase in GAIN_PHASES[key]:
                 print(f"gain_{phase}_{key}_db = {results[phase, key]['gain_db']:.4g}")
 
     for figure, (phases, keys) in MARGINS.items():
-        margins = [results[phase, key][loop] for phase in phases for key in keys for loop in ("dm", "cm")]
+        margins = [results[phase, key][mode] for phase in phases for key in keys for mode in ("dm", "cm")]
         print(f"{figure} = {measure.worst_margin(margins):.4g}")
     for key, phases in GAIN_PHASES.items():
         print(f"dc_gain_{key}_db = {min(results[phase, key]['gain_db'] for phase in phases):.4g}")
@@ -558,5 +436,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, measure.MeasureError) as error:
+    except (BenchError, measure.MeasureError, netlist.NetlistError) as error:
         sys.exit(f"ota_ac: {error}")

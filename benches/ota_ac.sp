@@ -14,11 +14,11 @@ vlow low 0 0
 
 * hv gates through the level shifters; the pull-ups stay off
 xlsiso iso isob iso_g iso_gb 0 vgn 0 level_shifter
-xlsdnp dnb dn dnp_gb dnp_g 0 vgn 0 level_shifter
-xlsdnn dnb dn dnn_gb dnn_g 0 vgn 0 level_shifter
+xlsdnp dn_pb dn_p dnp_gb dnp_g 0 vgn 0 level_shifter
+xlsdnn dn_nb dn_n dnn_gb dnn_g 0 vgn 0 level_shifter
 
 * the chain: front end on both integrators, integrator2 on the comparator
-xfe sum_p sum_n fe_p fe_n s1p s1n s2p s2n excb rst_g cds_s cds_r
+xfe sum_p sum_n fe_p fe_n s1p s1n s2p s2n excb rst cds_s cds_r
 + high high high high high high high low low low low low low low
 + clrc vcm_fe vcm_int ib_fe cm1 cm1b cm2 cm2b vdd 0 frontend_loop
 xint1 s1p s1n o1p o1n bitd bitdb chop chopb clrc clrcb vcm_fe vcm_int ib_i1 cm1 cm1b cm2 cm2b vdd 0

@@ -7,7 +7,9 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import logic_phases  # noqa: E402
 import measure  # noqa: E402
+import netlist  # noqa: E402
 import ota_ac  # noqa: E402
 
 NETLIST = """* cells
@@ -32,7 +34,8 @@ xota s2p s2n o2n o2p vcm ib vdd vss ota_fe
 
 
 def copies(text=NETLIST):
-    return ota_ac.subcircuits(ota_ac.loop_cells(text))
+    text = ota_ac.loop_cells(text)
+    return netlist.definitions(netlist.statements(text, "copies"), "copies")[0]
 
 
 def test_copy_breaks_the_ota_pins_and_the_cmfb_node():
@@ -66,54 +69,91 @@ def test_copy_refuses_cells_it_cannot_probe():
         ota_ac.loop_cells(NETLIST.replace("foldn ctrl vss", "foldn bias vss").replace("foldp ctrl vss", "foldp bias vss"))
     with pytest.raises(ota_ac.BenchError, match="no integrator2"):
         ota_ac.loop_cells(NETLIST.replace("integrator2", "other"))
-    with pytest.raises(ota_ac.BenchError, match="two different"):
+    with pytest.raises(netlist.NetlistError, match="two different"):
         ota_ac.loop_cells(NETLIST + ".subckt integrator2 a b\nr1 a b 1\n.ends integrator2\n")
-    with pytest.raises(ota_ac.BenchError, match="no .ends"):
+    with pytest.raises(netlist.NetlistError, match="no .ends"):
         ota_ac.loop_cells(NETLIST.replace(".ends integrator2", ""))
 
 
-def level_at(steps, time):
-    value = steps[0][1]
-    for start, level in steps:
-        if start <= time:
-            value = level
-    return value
+@pytest.fixture(scope="module")
+def changes(tmp_path_factory):
+    return ota_ac.logic_changes(tmp_path_factory.mktemp("logic"))
+
+
+def level_at(event, time):
+    initial, times = event
+    return (initial + sum(1 for change in times if change * 1e-9 <= time)) % 2
 
 
 def instant(period, half):
     return ota_ac.START + (period * ota_ac.HALVES + half + 0.5) * ota_ac.HALF
 
 
-def test_schedule_follows_the_windows_and_holds_the_half_tick():
-    steps = ota_ac.schedule("rst_g", 5, periods=2)
-    assert level_at(steps, ota_ac.START / 2) == 0
-    assert [level_at(steps, instant(1, half)) for half in (0, 2, 3, 31)] == [1, 1, 0, 0]
-    assert level_at(steps, instant(2, 1)) == 1
-    assert level_at(steps, instant(2, 5)) == 0
-    assert level_at(steps, instant(5, 1)) == 0
-
-    held = ota_ac.schedule("cds_r", 2, periods=2)
-    assert [level_at(held, instant(1, half)) for half in (5, 6, 14, 15)] == [1, 0, 0, 1]
-    assert level_at(held, instant(4, 10)) == 1
-    inverse = ota_ac.schedule("int_rb", 20, periods=1)
-    assert [level_at(inverse, instant(0, half)) for half in (10, 20, 28)] == [0, 1, 0]
-    assert level_at(inverse, instant(3, 28)) == 1
+# the sequencer's windows in half ticks, [first, last) wrapping at the period, and their levels in reset
+WINDOWS = {
+    "rst": ((0, 3), 0), "cm1": ((1, 3), 0), "cm2": ((4, 32), 1), "cds_r": ((15, 6), 1), "cds_s": ((7, 14), 0),
+    "sns": ((7, 15), 0), "int_s": ((15, 27), 0), "int_r": ((28, 14), 1), "iso": ((2, 16), 0),
+    "dn_p": ((17, 1), 1), "dn_n": ((17, 1), 1), "pre": ((1, 2), 0), "cmp": ((28, 32), 0),
+}
 
 
-def test_schedule_toggles_once_a_period():
-    steps = ota_ac.schedule("chop", 30, periods=3)
-    assert [level_at(steps, instant(period, 27)) for period in range(3)] == [0, 1, 0]
-    assert [level_at(steps, instant(period, 29)) for period in range(3)] == [1, 0, 1]
-    assert level_at(steps, instant(6, 10)) == 0
-    with pytest.raises(ota_ac.BenchError):
-        ota_ac.schedule("chop", 32)
-    with pytest.raises(ota_ac.BenchError):
-        ota_ac.schedule("clock", 3)
+def inside(window, half):
+    first, last = window
+    return int(first <= half < last if first <= last else half >= first or half < last)
 
 
-def test_holds_take_the_summing_nodes_once_rst_opens():
-    assert "sum_p" not in ota_ac.held_nodes("reset")
-    assert {"sum_p", "sum_n", "s1p", "s2n", "xint1.loop_ctrl"} <= set(ota_ac.held_nodes("sense"))
+def test_logic_nets_are_the_deck_gates():
+    assert ota_ac.logic_nets() == sorted(list(WINDOWS) + ["cm1b", "cm2b", "int_sb", "int_rb", "isob", "dn_pb",
+                                                          "dn_nb", "chop", "chopb", "bitd", "bitdb"])
+
+
+def test_logic_phases_follow_the_windows(changes):
+    for net, (window, idle) in WINDOWS.items():
+        assert level_at(changes[net], ota_ac.START / 2) == idle, net
+        for period in range(ota_ac.WARM + 1):
+            expected = [inside(window, half) for half in range(ota_ac.HALVES)]
+            # the falling-edge half of rst has not been clocked at the first period's start
+            if net == "rst" and period == 0:
+                expected[0] = 0
+            assert [level_at(changes[net], instant(period, half)) for half in range(ota_ac.HALVES)] == expected, \
+                (net, period)
+    for net in ("cm1", "cm2", "int_s", "int_r", "iso", "dn_p", "dn_n", "chop", "bitd"):
+        complement = changes[net + "b"]
+        assert all(level_at(complement, instant(period, half)) == 1 - level_at(changes[net], instant(period, half))
+                   for period in range(ota_ac.WARM + 1) for half in range(ota_ac.HALVES)), net
+
+
+def test_chopper_and_bit_turn_over_once_a_period(changes):
+    assert [level_at(changes["chop"], instant(period, 27)) for period in range(4)] == [0, 1, 0, 1]
+    assert [level_at(changes["chop"], instant(period, 28)) for period in range(4)] == [1, 0, 1, 0]
+    # no bit is loaded in the first period
+    assert [level_at(changes["bitd"], instant(period, 0)) for period in range(5)] == [0, 0, 1, 0, 1]
+    assert [level_at(changes["bitd"], instant(period, 31)) for period in range(5)] == [0, 0, 1, 0, 1]
+
+
+def test_gates_hold_the_half_tick(changes):
+    for phase, half in ota_ac.PHASES.items():
+        gates = ota_ac.held_gates(changes, phase)
+        for net, event in gates.items():
+            held = level_at(changes[net], instant(ota_ac.WARM, half))
+            assert logic_phases.final_level(event) == held, (phase, net)
+            assert level_at(event, instant(ota_ac.WARM + 3, 7)) == held, (phase, net)
+    lines = ota_ac.phase_sources(ota_ac.held_gates(changes, "hold"), 1.2).splitlines()
+    assert any(line.startswith("vchop_logic chop_s 0 dc 1.2 pwl(0.0000n 0 ") for line in lines)
+    assert "rchop_logic chop_s chop 1500" in lines
+    assert any(line.startswith("vclrc clrc_s 0 dc 0 pwl(") for line in lines)
+
+
+def test_garbled_or_missing_logic_printout_fails(tmp_path, monkeypatch):
+    for text in ("", "100.0000 done\n", "1.0000 " + "0" * 52 + "\n2000.0000 done\n"):
+        monkeypatch.setattr(logic_phases, "run", lambda folder, name, bench, text=text: text)
+        with pytest.raises(measure.MeasureError):
+            ota_ac.logic_changes(tmp_path)
+
+
+def test_holds_take_the_summing_nodes_once_rst_opens(changes):
+    assert "sum_p" not in ota_ac.held_nodes(ota_ac.held_gates(changes, "reset"))
+    assert {"sum_p", "sum_n", "s1p", "s2n", "xint1.loop_ctrl"} <= set(ota_ac.held_nodes(ota_ac.held_gates(changes, "sense")))
 
 
 # a loop with a known answer: the driver is a transconductance a(f) with output resistance
