@@ -147,10 +147,10 @@ plan and the specification, with no simulation. X1 is the check at the crossed c
      - serious
      - Break the loops of the cells themselves.
      - ota_ac (benches/ota_ac.py) copies the frontend, integrator1 and integrator2 cells from signoff's
-       netlist with a probe at the ota's pins and at its CMFB node, runs the chain's own phases for four
-       periods and holds the gates of half ticks 2, 5, 10, 20 and 30. Middlebrook's double injection
-       gives the differential and common-mode loops, and each instance's DC gain is taken at the output
-       common mode that its CMFB reached in the run. tests/test_ota_ac.py holds the known-answer tests.
+       netlist with a probe at the ota's pins and at its CMFB node, runs the logic's phases
+       (rtl/sequencer.sv in Icarus) for four periods and holds the gates of half ticks 2, 5, 10, 20 and
+       30. Middlebrook's double injection gives the differential and common-mode loops, and each
+       instance's DC gain is taken at the output common mode that its CMFB reached in the run. tests/test_ota_ac.py holds the known-answer tests.
        Figures in README.md (sign-off run of 4524123, schematic). Exists.
    * - R20
      - A whole-loop run costs four times what CI can give.

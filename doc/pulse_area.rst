@@ -14,8 +14,9 @@ Bench
 
 The logic (``rtl/sequencer.sv``) first runs alone in Icarus with the bench clock, a reset and a
 decision input that changes either 2 ns after cmp rises (early) or 6 ns before the clock edge that
-loads the bit register (late). The bench fails if any output is unknown after the reset asserts or
-if any edge of iso, up, dn, pre or sns leaves the half-tick grid by more than 1 ps. These edges then
+loads the bit register (late). The bench fails if any output is unknown after the reset asserts, if
+the printout stops before the logic bench's last line, or if any edge of iso, up, dn, pre or sns
+leaves the half-tick grid by more than 1 ps. These edges then
 drive the feedback path of ``benches/fbpath.sp`` (bias, five level shifters, both fb_switch stacks,
 the excitation, the sensor with its 2 pF pads and the C_REF stand-in) in place of that deck's
 hand-written phases, each 1 ns after the logic's edge with a 0.3 ns ramp through 1.5 kohm, as the

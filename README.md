@@ -48,7 +48,7 @@ run. Open rows are listed in `signoff/pending` with their reasons.
 
 Every ota instance now has at least 66 dB at the output common mode that its own CMFB reaches in the
 chain (front end 0.41 to 0.51 V, integrators 0.43 to 0.60 V), in five held phases after four periods of
-the chain's own phases (benches/ota_ac.py). In the sign-off run the power bench stopped with "timestep too small"
+the logic's phases (benches/ota_ac.py). In the sign-off run the power bench stopped with "timestep too small"
 at 2.985 us in the kit-cell logic under trap; the same deck under gear with a 1 ns largest step, the
 bench's setting now, ran through and drew 2.366 mW at tt (2.058 core, 0.309 feedback rail) in about 22
 CPU minutes (design run of the sign-off deck, edited by hand). The noise figure is an estimate from .noise:
