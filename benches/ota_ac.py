@@ -46,6 +46,10 @@ CELLS = {"fe": "frontend", "i1": "integrator1", "i2": "integrator2"}
 # integration, and the integrators' hold with the comparator deciding and the chopper crossed
 PHASES = {"reset": 2, "reference": 5, "sense": 10, "integrate": 20, "hold": 30}
 
+# held bit of each period after the first, in which the logic holds none: three 1s and two 0s
+# over the five periods leave integrator2 near balance, as the closed loop does
+BITS = (1, 1, 0, 1)
+
 # figures: each is the worst over its phases and loops; the front end's gain is not taken
 # while rst shorts its outputs
 MARGINS = {
@@ -155,13 +159,14 @@ def logic_nets():
 
 
 def logic_changes(folder):
-    """{net: (level in reset, [change times in ns])} of the logic, its first period starting at START.
-
-    The logic loads no bit in its first period, and from the next its held bit turns over once a period.
-    """
+    """{net: (level in reset, [change times in ns])} of the logic, its first period starting at START."""
+    if len(BITS) != WARM:
+        raise BenchError(f"{len(BITS)} held bits for {WARM} periods")
     half, release, first = logic_phases.clock(FS / 1e6)
     stop = first + (WARM + 1) * HALVES * half
-    decisions = [(0.0, 0)] + [(first + (period + 0.5) * HALVES * half, period % 2) for period in range(1, WARM)]
+    # each decision changes mid-period, clear of the edge that loads it
+    middles = [first + (period + 0.5) * HALVES * half for period in range(WARM)]
+    decisions = [(0.0, BITS[0])] + list(zip(middles[1:], BITS[1:]))
     bench = logic_phases.bench(half, release, stop, decisions, fb_en=0)
     found = logic_phases.events(logic_phases.run(folder, "ota_ac_tb", bench), half, release, logic_nets())
     shift = START * 1e9 - first

@@ -123,12 +123,13 @@ def test_logic_phases_follow_the_windows(changes):
                    for period in range(ota_ac.WARM + 1) for half in range(ota_ac.HALVES)), net
 
 
-def test_chopper_and_bit_turn_over_once_a_period(changes):
+def test_chopper_turns_over_once_a_period_and_the_bits_follow_the_decisions(changes):
     assert [level_at(changes["chop"], instant(period, 27)) for period in range(4)] == [0, 1, 0, 1]
     assert [level_at(changes["chop"], instant(period, 28)) for period in range(4)] == [1, 0, 1, 0]
     # no bit is loaded in the first period
-    assert [level_at(changes["bitd"], instant(period, 0)) for period in range(5)] == [0, 0, 1, 0, 1]
-    assert [level_at(changes["bitd"], instant(period, 31)) for period in range(5)] == [0, 0, 1, 0, 1]
+    assert [level_at(changes["bitd"], instant(period, 0)) for period in range(5)] == [0, 1, 1, 0, 1]
+    assert [level_at(changes["bitd"], instant(period, 31)) for period in range(5)] == [0, 1, 1, 0, 1]
+    assert len(changes["bitd"][1]) == 3
 
 
 def test_gates_hold_the_half_tick(changes):
@@ -149,6 +150,9 @@ def test_garbled_or_missing_logic_printout_fails(tmp_path, monkeypatch):
         monkeypatch.setattr(logic_phases, "run", lambda folder, name, bench, text=text: text)
         with pytest.raises(measure.MeasureError):
             ota_ac.logic_changes(tmp_path)
+    monkeypatch.setattr(ota_ac, "BITS", (1, 0))
+    with pytest.raises(ota_ac.BenchError, match="held bits"):
+        ota_ac.logic_changes(tmp_path)
 
 
 def test_holds_take_the_summing_nodes_once_rst_opens(changes):
