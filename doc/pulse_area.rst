@@ -14,12 +14,13 @@ Bench
 
 The logic (``rtl/sequencer.sv``) first runs alone in Icarus with the bench clock, a reset and a
 decision input that changes either 2 ns after cmp rises (early) or 6 ns before the clock edge that
-loads the bit register (late). The bench fails if any output is unknown after the reset asserts or
-if any edge of the phases that the deck uses leaves the half-tick grid by more than 1 ps. These edges
-then drive the feedback path of ``benches/fbpath.sp`` (bias, five level shifters, both fb_switch
-stacks, the excitation, the sensor with its 2 pF pads, and the front end with its clear, phases and
-C_INT code) in place of that deck's hand-written phases, each 1 ns after the logic's edge with a
-0.3 ns ramp through 1.5 kohm, as the loop's cosimulation gives them. The held bits after the first, pulse-free period are 0, 1, 1, 0, 1,
+loads the bit register (late). The bench fails if any output is unknown after the reset asserts, if
+the printout stops before the logic bench's last line, or if any edge of the phases that the deck uses
+leaves the half-tick grid by more than 1 ps. These edges then drive the feedback path of
+``benches/fbpath.sp`` (bias, five level shifters, both fb_switch stacks, the excitation, the sensor with
+its 2 pF pads, and the front end with its clear, phases and C_INT code) in place of that deck's
+hand-written phases, each 1 ns after the logic's edge with a 0.3 ns ramp through 1.5 kohm, as the
+loop's cosimulation gives them. The held bits after the first, pulse-free period are 0, 1, 1, 0, 1,
 0, 0; the first pulse follows a period without one and is not counted. The six pulses that are
 counted hold each bit value after the same bit, after the other bit with an early decision, and after
 the other bit with a late one.
