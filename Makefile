@@ -6,7 +6,7 @@ ACCEL_G ?= -1.5
 # share the machine in one round
 JOBS ?= $(shell echo $$(( $$(nproc) + 2 )))
 
-.PHONY: all deps build unit signoff test loop crossed clean
+.PHONY: all deps build unit signoff test loop crossed flow clean
 
 all: build
 
@@ -59,6 +59,10 @@ loop: deps build
 # each block's shortest bench at the crossed corners, outside CI; writes doc/crossed_corners.rst
 crossed: deps build
 	$(PYTHON) benches/crossed.py
+
+# the sequencer through the stock OpenROAD flow, in build/flow
+flow:
+	$(PYTHON) flow/flow.py
 
 clean:
 	rm -rf build
