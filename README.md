@@ -82,13 +82,17 @@ short bench ran at all seven crossings and one row missed: electronic_noise, 3.4
 from .noise) with ff devices at 1.08 V and 85 C, against 3. The smallest phase margin there was 66.6 deg
 (integrator_pm, same corner) and the largest settling error 0.054% (ss devices, 1.08 V, -40 C, vhv 3.0 V).
 
-Rows of the model, the trim, the logic's own bench and flow, and the drawn front end are not built yet.
+The logic's OpenROAD flow met its four rows in a design run of the flow bench (`signoff sim` of commit
+86eca9a, routed layout): no routing violation, a 5% derate, and worst slack 0.407 ns at the slow and
+0.141 ns at the fast Liberty corner (doc/flow.rst). Rows of the model, the trim, the logic's own bench
+and the drawn front end are not built yet.
 
 ## Set-up and use
 
 The project needs the `signoff` command installed on the machine (`signoff help`). Its last line is the
 verdict, and only `SIGNOFF PASS` means signed off. The kit is IHP SG13G2 under `$PDK_ROOT`, with ngspice,
-OpenVAF, Icarus Verilog, Verilator and Yosys on the path.
+OpenVAF, Icarus Verilog, Verilator, Yosys and OpenROAD on the path, and the stock OpenROAD flow under
+`$FLOW_HOME` for the logic's flow bench (`make flow`, doc/flow.rst).
 
     make loop     # the whole loop at typical (-1.5 g, ACCEL_G=1 for the other sign): density and build/loop.png
     make test     # builds everything, runs the unit tests and `signoff run` on every configuration, prints signoff/pending
@@ -106,6 +110,7 @@ writes doc/crossed_corners.rst.
 | cells/ | one SPICE subcircuit a block, and the top subcircuit dilate_loop |
 | benches/ | ngspice decks, the command benches (loop, power, ota_ac, pulse_area), their measurements, the cosimulation wrapper and the crossed-corner sweep |
 | rtl/ | the logic in SystemVerilog, its pin order, its Yosys script and the gate-to-SPICE converter |
+| flow/ | the logic's OpenROAD flow: configuration, constraints and the script that times the routed result at both corners |
 | model/ | the cycle-level study that set the coefficients A to E |
 | signoff/ | the sign-off configuration, the copied limits and the pending list |
 | tests/ | unit tests of the measurements, the logic and the converter, test cases and the planted faults |
