@@ -6,7 +6,7 @@ ACCEL_G ?= -1.5
 # share the machine in one round
 JOBS ?= $(shell echo $$(( $$(nproc) + 2 )))
 
-.PHONY: all deps build unit signoff test loop crossed clean
+.PHONY: all deps build unit signoff test loop crossed model clean
 
 all: build
 
@@ -55,6 +55,10 @@ loop: deps build
 	sed '/^name = "loop"/,/^minutes/ s/^minutes = .*/minutes = 180/' signoff/dilate_loop.toml > build/loop.toml
 	signoff sim build/loop.toml loop --corner tt --samples 0 --at accel_g=$(ACCEL_G) --out build/loop
 	@cp build/loop/spec/loop/tt*/loop.png build/loop.png && echo "plot: build/loop.png"
+
+# the loop model at nominal settings: densities over -2 to +2 g, noise at 0 g and run times
+model: deps
+	nice -n 19 $(PYTHON) model/run.py --out build/model_runs
 
 # each block's shortest bench at the crossed corners, outside CI; writes doc/crossed_corners.rst
 crossed: deps build

@@ -174,3 +174,22 @@ def limit_cycle_length(bits):
 def limit_cycling(bits, periods=LIMIT_CYCLE_PERIODS):
     """True when the 1100 pattern runs for at least `periods` periods."""
     return limit_cycle_length(bits)[0] >= periods
+
+
+def swing_margin(peaks, vdd, common_mode=None):
+    """(margin, name) of the integrator output nearest a rail.
+
+    `peaks` maps each integrator to its largest |differential output| over the window; each
+    side moves half of it around `common_mode` (vdd / 2 unless given). The plan's limit is 0.2 V.
+    """
+    if not peaks:
+        raise MeasureError("no integrator peaks")
+    middle = vdd / 2 if common_mode is None else common_mode
+    if not 0 < middle < vdd:
+        raise MeasureError(f"common mode {middle} V lies outside the rails 0 to {vdd} V")
+    margins = []
+    for name, peak in peaks.items():
+        if not numpy.isfinite(peak) or peak < 0:
+            raise MeasureError(f"peak of {name} is {peak}")
+        margins.append((min(middle, vdd - middle) - peak / 2, name))
+    return min(margins)
