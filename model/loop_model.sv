@@ -6,7 +6,8 @@ module loop_model #(parameter int MAX_PARTS = 256);
   localparam real PI = 3.14159265358979;
   localparam int HALVES = 32;
 
-  // phases of a period in half ticks; the front end's sensed sample ends SENSE
+  // phases of a period, in half ticks from phase_start; the sensed sample ends SENSE
+  // and COAST is the pulse's half with no pulse
   localparam int DUMP = 0, RESET = 1, SENSE = 2, SAMPLED = 3, RELEASE = 4, FEEDBACK = 5, COAST = 6;
   localparam int PHASES = 7;
 
@@ -141,7 +142,7 @@ module loop_model #(parameter int MAX_PARTS = 256);
   int code2[MAX_PARTS];
   real clip[MAX_PARTS];
 
-  // exact transition of (x, v) over each phase, with the input column; COAST is the pulse phase without force
+  // exact transition of (x, v) over each phase, and the column of a constant force per mass
   real phi_xx[MAX_PARTS][PHASES], phi_xv[MAX_PARTS][PHASES], phi_vx[MAX_PARTS][PHASES], phi_vv[MAX_PARTS][PHASES];
   real gamma_x[MAX_PARTS][PHASES], gamma_v[MAX_PARTS][PHASES];
 
@@ -246,7 +247,7 @@ module loop_model #(parameter int MAX_PARTS = 256);
   endfunction
 
   task automatic prepare(input int p);
-    real mass, gap, c0, spring, vdd, vcm, sense, feedback, alpha, gain, seconds, start_bit, a_fb;
+    real mass, gap, c0, spring, vdd, vcm, softening, alpha, gain, seconds, start_bit, a_fb;
     logic [63:0] seed;
 
     mass = setting[p][MASS_KG];
@@ -267,14 +268,13 @@ module loop_model #(parameter int MAX_PARTS = 256);
     // and 2 f / d0 from the pulsed gap alone
     for (int phase = 0; phase < PHASES; phase++) begin
       case (phase)
-        DUMP:                   sense = 0.0;
-        RESET, RELEASE:         sense = 2.0 * c0 * vcm ** 2 / gap ** 2;
-        SENSE, SAMPLED:         sense = 2.0 * c0 * (vdd - vcm) ** 2 / gap ** 2;
-        FEEDBACK:               sense = 2.0 * mass * a_peak[p] / gap;
-        default:                sense = 0.0;
+        RESET, RELEASE:  softening = 2.0 * c0 * vcm ** 2 / gap ** 2;
+        SENSE, SAMPLED:  softening = 2.0 * c0 * (vdd - vcm) ** 2 / gap ** 2;
+        FEEDBACK:        softening = 2.0 * mass * a_peak[p] / gap;
+        default:         softening = 0.0;
       endcase
       seconds = phase_halves(phase) * half_tick(p);
-      transition(p, phase, spring - sense, seconds);
+      transition(p, phase, spring - softening, seconds);
       brownian_sigma[p][phase] = setting[p][BROWNIAN_UG] * 1e-6 * G0 / $sqrt(2.0 * seconds);
     end
 
@@ -297,7 +297,7 @@ module loop_model #(parameter int MAX_PARTS = 256);
 
     coefficient_b[p] = setting[p][C_FR_F] / setting[p][C_INT2_F];
     coefficient_c[p] = setting[p][C_IN2_F] / setting[p][C_INT2_F];
-    settle2(p, int'(setting[p][CFB_CODE]));
+    leak_integrator2(p, int'(setting[p][CFB_CODE]));
 
     clip[p] = vdd - 2.0 * setting[p][HEADROOM_V];
 
@@ -327,7 +327,7 @@ module loop_model #(parameter int MAX_PARTS = 256);
   endtask
 
   // integrator2's leakage and scale follow the c_fb code on its summing node
-  task automatic settle2(input int p, input int code);
+  task automatic leak_integrator2(input int p, input int code);
     real alpha, gain;
     alpha = (setting[p][C_FR_F] + setting[p][C_IN2_F]) / setting[p][C_INT2_F]
             + c_e(p, code) / (setting[p][CAP_SCALE] * setting[p][C_INT2_F]);
@@ -447,7 +447,7 @@ module loop_model #(parameter int MAX_PARTS = 256);
     if (o1[p] != next) clips1[p]++;
 
     // integrator2
-    if (int'(cfb) != code2[p]) settle2(p, int'(cfb));
+    if (int'(cfb) != code2[p]) leak_integrator2(p, int'(cfb));
     direct = fb_en || setting[p][C_PATH_OPEN] != 0.0 ? coefficient_c[p] * sense : 0.0;
     next = leak2[p] * o2[p]
            + scale2[p] * (coefficient_b[p] * o1[p] + direct - e_coefficient(p, int'(cfb)) * bit_sign + offset2[p]);

@@ -1,5 +1,3 @@
-// runs N parts side by side for a number of periods, with the logic's bit register around each;
-// +parts, +cycles, +parameters (file), +out (folder), +trace_every, +watch_from
 module model_top;
 
   localparam int MAX_PARTS = 256;
@@ -55,7 +53,7 @@ module model_top;
         cint = 7'($rtoi(model.setting[p][model.CINT_CODE]));
         cfb = 4'($rtoi(model.setting[p][model.CFB_CODE]));
 
-        // no force until the first decision, as in the logic
+        // each part's bit register, as the logic holds it: no force until the first decision
         fire = decided[p] && fb_en;
         model.period(p, held[p], fire, fb_en, cint, cfb, decision);
 

@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import bitstream  # noqa: E402
-from measure import MeasureError  # noqa: E402
+from measure import MeasureError, reference_density  # noqa: E402
 
 SOURCES = [ROOT / "model" / "loop_model.sv", ROOT / "model" / "model_top.sv"]
 BUILD = ROOT / "build" / "model"
@@ -109,10 +109,6 @@ def run(parts, cycles, folder=None, trace_every=0, watch_from=0):
             result["trace"] = read_trace(folder / f"part{index:03d}.trace")
         results.append(result)
     return results
-
-
-def reference_density(accel_g, a_fb_g):
-    return (1.0 + accel_g / a_fb_g) / 2.0
 
 
 def main():
