@@ -2,7 +2,7 @@
 """Build the loop model under Verilator, run parts side by side, and read their bitstreams back."""
 
 import argparse
-import os
+import math
 import subprocess
 import sys
 import tempfile
@@ -137,23 +137,28 @@ def main():
     high = bitstream.ones_density(results[inputs.index(1.0)]["bits"], 1000)
     print(f"scale_factor_per_g = {bitstream.scale_factor(low, -1.0, high, 1.0):.5f}")
 
-    # noise at 0 g with the brownian term, one part, then the same record for many parts at once
+    # noise records with the brownian term, one part, then many parts at once for the time
     started = time.monotonic()
     noise = run([{}], arguments.noise_cycles, out / "noise_0g")
     single = time.monotonic() - started
-    bits = noise[0]["bits"][1000:]
-    print(f"noise_0g_ug_rthz = {bitstream.noise_density(bits, noise[0]['summary']['a_fb_g']):.4g}")
-    print(f"peak_o1_0g_v = {noise[0]['summary']['peak_o1_v']:.4g}")
-    print(f"peak_o2_0g_v = {noise[0]['summary']['peak_o2_v']:.4g}")
-    print(f"longest_run_0g = {bitstream.longest_run(bits)[0]}")
-    print(f"limit_cycle_0g = {bitstream.limit_cycle_length(bits)[0]}")
+    for label, accel in (("0g", 0.0), ("1g5", 1.5)):
+        result = noise[0] if accel == 0.0 else run([{"accel_g": accel}], arguments.noise_cycles, out / f"noise_{label}")[0]
+        bits = result["bits"][1000:]
+        print(f"noise_{label}_ug_rthz = {bitstream.noise_density(bits, result['summary']['a_fb_g']):.4g}")
+        margin, worst = bitstream.swing_margin({"o1": result["summary"]["peak_o1_v"],
+                                                "o2": result["summary"]["peak_o2_v"]}, 1.2)
+        print(f"swing_margin_{label}_v = {margin:.4g}")
+        print(f"longest_run_{label} = {bitstream.longest_run(bits)[0]}")
+        print(f"limit_cycle_{label} = {bitstream.limit_cycle_length(bits)[0]}")
     print(f"run_1_part_s = {single:.3g}")
+
     started = time.monotonic()
     many = run([{"seed": index + 1} for index in range(arguments.parts)], arguments.noise_cycles, out / "timing")
     print(f"run_{arguments.parts}_parts_s = {time.monotonic() - started:.3g}")
     values = [bitstream.noise_density(result["bits"][1000:], result["summary"]["a_fb_g"]) for result in many]
-    print(f"noise_0g_{arguments.parts}_seeds_ug_rthz = {min(values):.4g} to {max(values):.4g}")
-
+    print(f"noise_0g_seeds_min_ug_rthz = {min(values):.4g}")
+    print(f"noise_0g_seeds_max_ug_rthz = {max(values):.4g}")
+    print(f"noise_0g_seeds_rms_ug_rthz = {math.sqrt(sum(value ** 2 for value in values) / len(values)):.4g}")
 
 if __name__ == "__main__":
     try:
