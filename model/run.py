@@ -152,6 +152,29 @@ def main():
         print(f"limit_cycle_{label} = {bitstream.limit_cycle_length(bits)[0]}")
     print(f"run_1_part_s = {single:.3g}")
 
+    # healthy codes over the rail and the range, and the weakest code, for the detectors' limits
+    healthy = [{"vhv": vhv, "accel_g": accel, "cfb_code": code}
+               for vhv in (3.0, 3.3, 3.6) for accel in (-2.0, -1.0, 0.0, 0.5, 1.5, 2.0) for code in (1, 3, 8)]
+    weakest = [{"vhv": vhv, "accel_g": accel, "cfb_code": 0} for vhv in (3.0, 3.3, 3.6) for accel in (0.0, 2.0)]
+    parts = healthy + weakest
+    results = run([dict(part, seed=index + 1) for index, part in enumerate(parts)], 200_000, out / "codes", watch_from=1000)
+    runs = [bitstream.longest_run(result["bits"][1000:])[0] for result in results]
+    cycles = [bitstream.limit_cycle_length(result["bits"][1000:])[0] for result in results]
+    clipped = [result["summary"]["clips1"] + result["summary"]["clips2"] > 0 for result in results]
+    count = len(healthy)
+    print(f"healthy_longest_run = {max(runs[:count])}")
+    print(f"healthy_longest_1100 = {max(cycles[:count])}")
+    print(f"healthy_clipped_parts = {sum(clipped[:count])}")
+    print(f"code0_shortest_longest_run = {min(runs[count:])}")
+    print(f"code0_clipped_parts = {sum(clipped[count:])} of {len(weakest)}")
+
+    # the open loop of the trim at 0.5 g, with c_in2 sampling as the cells stand and held off
+    results = run([dict(quiet, fb_en=0, accel_g=0.5, c_path_open=open_path) for open_path in (1, 0)], 20_000,
+                  out / "open_loop")
+    for label, result in zip(("c_path", "no_c_path"), results):
+        print(f"open_loop_{label}_density = {bitstream.ones_density(result['bits'], 1000):.4f}")
+        print(f"open_loop_{label}_peak_o1_v = {result['summary']['peak_o1_v']:.4g}")
+
     started = time.monotonic()
     many = run([{"seed": index + 1} for index in range(arguments.parts)], arguments.noise_cycles, out / "timing")
     print(f"run_{arguments.parts}_parts_s = {time.monotonic() - started:.3g}")
