@@ -181,7 +181,21 @@ def main():
     values = [bitstream.noise_density(result["bits"][1000:], result["summary"]["a_fb_g"]) for result in many]
     print(f"noise_0g_seeds_min_ug_rthz = {min(values):.4g}")
     print(f"noise_0g_seeds_max_ug_rthz = {max(values):.4g}")
-    print(f"noise_0g_seeds_rms_ug_rthz = {math.sqrt(sum(value ** 2 for value in values) / len(values)):.4g}")
+    print(f"noise_0g_seeds_rms_ug_rthz = {rms(values):.4g}")
+
+    # each source alone at 0 g over ten seeds; quantization alone gets small inputs instead of seeds
+    sources = {"brownian": {"electronic_ug": 0.0}, "electronic": {"brownian_ug": 0.0}}
+    parts = [dict(settings, seed=index + 1) for settings in sources.values() for index in range(10)]
+    parts += [dict(quiet, accel_g=0.01 * index) for index in range(10)]
+    results = run(parts, arguments.noise_cycles, out / "sources")
+    for offset, name in enumerate([*sources, "quantization"]):
+        values = [bitstream.noise_density(result["bits"][1000:], result["summary"]["a_fb_g"])
+                  for result in results[10 * offset:10 * offset + 10]]
+        print(f"noise_{name}_rms_ug_rthz = {rms(values):.4g}")
+
+
+def rms(values):
+    return math.sqrt(sum(value ** 2 for value in values) / len(values))
 
 if __name__ == "__main__":
     try:
