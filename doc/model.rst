@@ -263,8 +263,9 @@ Bitstream checks
 its mean and slope, applies a Hann window and averages the periodogram, divided by the decimator's
 response, over the bins from the band's low edge or the second bin, whichever is higher, to 250 Hz. A
 0.8 M-period record gives 2.5 Hz bins, so its band starts at 5 Hz. The density is scaled by the full
-scale a_fb, the input that a stream of all ones balances. One record gives the band's power within
-about ±15%, because the band holds about 100 bins.
+scale a_fb, the input that a stream of all ones balances. The band holds about 100 bins of one
+record, so a single record's figure scatters by several percent from seed to seed (the 25 seeds
+below).
 
 Overload is a run of more than 64 equal bits. It needs only the bit pin, as a tester does. Healthy
 codes never came near it in the model, and the weakest code never came below it (table below). The
