@@ -58,7 +58,7 @@ loop: deps build
 
 # the loop model at nominal settings: densities over -2 to +2 g, noise at 0 g and run times
 model: deps
-	nice -n 19 $(PYTHON) model/run.py --out build/model_runs
+	$(PYTHON) model/run.py --out build/model_runs
 
 # each block's shortest bench at the crossed corners, outside CI; writes doc/crossed_corners.rst
 crossed: deps build

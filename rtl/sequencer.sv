@@ -101,7 +101,9 @@ module sequencer (
   // pull-downs close at the period's start; both open a half tick later for the stators' precharge
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      rst_o   <= 1'b0;
+      // at its half tick 31 level, so the first period's rst spans half ticks 0 to 3 however the
+      // release falls against the clock; rst_e holds rst low during reset
+      rst_o   <= 1'b1;
       cm1_o   <= 1'b0;
       cds_r_o <= 1'b1;
       cds_s_o <= 1'b0;

@@ -112,9 +112,6 @@ def test_logic_phases_follow_the_windows(changes):
         assert level_at(changes[net], ota_ac.START / 2) == idle, net
         for period in range(ota_ac.WARM + 1):
             expected = [inside(window, half) for half in range(ota_ac.HALVES)]
-            # the falling-edge half of rst has not been clocked at the first period's start
-            if net == "rst" and period == 0:
-                expected[0] = 0
             assert [level_at(changes[net], instant(period, half)) for half in range(ota_ac.HALVES)] == expected, \
                 (net, period)
     for net in ("cm1", "cm2", "int_s", "int_r", "iso", "dn_p", "dn_n", "chop", "bitd"):
