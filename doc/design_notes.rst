@@ -500,6 +500,19 @@ followed other phases in every cosimulated loop run (cfb3b followed up_p, in a l
 Verilator model of commit 70c9bfd). The outputs above the first 32 now leave by a second port, out_top,
 and the loop bench takes the shim's port order from the headers that vlnggen writes.
 
+The logic's self-checking bench (doc/sequencer.rst) found that rst rose a half tick late in the first
+period after a reset released in the half tick before a rising edge, because the register that sets
+rst's falling-edge half reset to 0 while its level at half tick 31 is 1. The front end's first reset
+then lasted two half ticks. That register now resets to 1 (``signoff sim`` of the sequencer bench,
+commit 0d7932e: no failure in 800 periods).
+
+The trim reads the front end through the bit pin with fb_en low, but the cells still sample the front
+end into integrator2 through C_IN2 in that mode. Integrator2's balance then drives integrator1 to about
+-37 times the front-end output, -1.9 V at 0.5 g, so it clips and the density reads 1 (the loop model,
+doc/model.rst, Open loop). With C_IN2 held off the model's density was 0.6415 against 0.6417 predicted.
+The logic also does not yet make C_FB1 follow the held bit itself with fb_en low, as the trim needs.
+Neither is mended yet; the trim procedure waits on both.
+
 Pulse-area bench
 ----------------
 

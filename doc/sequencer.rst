@@ -111,25 +111,25 @@ unknown before reset, and benches/sequencer.py fails unless all ten were.
 Figures
 -------
 
-These come from ``signoff sim signoff/dilate_loop.toml sequencer --corner tt`` of commit 64afa82, an
+These come from ``signoff sim signoff/dilate_loop.toml sequencer --corner tt`` of commit 0d7932e, an
 RTL simulation in Icarus with no analog part.
 
 ============================ ======= ========== =====================================
 Figure                       Value   Limit      Note
 ============================ ======= ========== =====================================
-sequencer.failures           3       0          the first period's rst, below
+sequencer.failures           0       0
 sequencer.unknown_outputs    0       0          ten cases
 sequencer.periods            800                265 with fb_en low, 532 pulses
 ============================ ======= ========== =====================================
 
-The three failures are one fault of the logic, in segments 1, 2 and 3: ``rst high at 1-2, expected at
-0-2`` in period 0. Reset clears the register that sets rst's falling-edge half (rst_o) to 0, while
-every other falling-edge register resets to its level at half tick 31, where rst_o is 1. When reset is
-released in the half tick before a rising edge, no falling edge sets rst_o before period 0 starts,
-so rst rises at half tick 1 and the front end's first reset lasts two half ticks instead of three.
-The loop, pulse_area and ota_ac benches release reset a quarter tick after a falling edge, so their
-first period has this. A scratch copy of the logic with rst_o reset to 1 gave 0 failures (``signoff
-sim`` of commit 64afa82 with that change by hand, not committed). rtl/sequencer.sv is unchanged.
+The first run of the bench (commit 64afa82) gave 3 failures, one fault of the logic in segments 1, 2
+and 3: ``rst high at 1-2, expected at 0-2`` in period 0. Reset cleared the register that sets rst's
+falling-edge half (rst_o) to 0, while every other falling-edge register resets to its level at half
+tick 31, where rst_o is 1. When reset was released in the half tick before a rising edge, no falling
+edge set rst_o before period 0 started, so rst rose at half tick 1 and the front end's first reset
+lasted two half ticks instead of three. The loop, pulse_area and ota_ac benches release reset a
+quarter tick after a falling edge, so their first period had this. rst_o now resets to 1 (commit
+0d7932e), and rst_e still holds rst low during reset.
 
 Planted fault
 -------------
@@ -138,6 +138,6 @@ tests/faults/pullup_meets_dump.patch lets the pull-up request run to the period'
 timing of the feedback path did, so the pulsed side's pull-down closes on the half tick at which its
 pull-up opens. Its [[fault]] entry names sequencer_bench. In a patched copy the bench gave 1063
 failures (``signoff sim`` of commit 64afa82 with the patch applied), the pull-up's half ticks and the
-pull-up to pull-down gap in every period with a pulse, besides the three above. With rst_o also reset
-to 1 it gave 1060. Until rst_o is mended the row fails without the patch too, so the fault check
-cannot pass.
+pull-up to pull-down gap in every period with a pulse, besides the three failures of the first period's
+rst. With rst_o reset to 1, the same patch gave 1060 failures (a copy of the logic edited by hand,
+before commit 0d7932e).

@@ -84,8 +84,12 @@ from .noise) with ff devices at 1.08 V and 85 C, against 3. The smallest phase m
 
 The logic's OpenROAD flow met its four rows in a design run of the flow bench (`signoff sim` of commit
 86eca9a, routed layout): no routing violation, a 5% derate, and worst slack 0.407 ns at the slow and
-0.141 ns at the fast Liberty corner (doc/flow.rst). Rows of the model, the trim, the logic's own bench
-and the drawn front end are not built yet.
+0.141 ns at the fast Liberty corner (doc/flow.rst). The logic's self-checking bench and reset test in
+Icarus (doc/sequencer.rst) found no failure in 800 periods and no unknown output, after it had found
+the first period's rst a half tick late. The loop model runs under Verilator and Icarus
+(doc/model.rst); at the plan's hand values, untrimmed, it gives 4.52 ug/rtHz at 0 g with the Brownian
+term (model). Its parameters from block simulations, the trim, and the drawn front end are not built
+yet.
 
 ## Set-up and use
 
@@ -108,10 +112,11 @@ writes doc/crossed_corners.rst.
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top subcircuit dilate_loop |
-| benches/ | ngspice decks, the command benches (loop, power, ota_ac, pulse_area), their measurements, the cosimulation wrapper and the crossed-corner sweep |
+| benches/ | ngspice decks, the command benches (loop, power, ota_ac, pulse_area, sequencer), their measurements and the bitstream measurements, the cosimulation wrapper and the crossed-corner sweep |
 | rtl/ | the logic in SystemVerilog, its pin order, its Yosys script and the gate-to-SPICE converter |
 | flow/ | the logic's OpenROAD flow: configuration, constraints and the script that times the routed result at both corners |
-| model/ | the cycle-level study that set the coefficients A to E |
+| model/ | the cycle-based loop model in SystemVerilog (Verilator and Icarus), its driver, and the cycle-level study that set the coefficients A to E |
+| tb/ | the logic's self-checking testbench, its reset test and the decision source that stands in for the model |
 | signoff/ | the sign-off configuration, the copied limits and the pending list |
 | tests/ | unit tests of the measurements, the logic and the converter, test cases and the planted faults |
 | doc/ | loop signs, design review, design notes, the loop's simulation budget and the loop plot |
