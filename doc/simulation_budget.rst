@@ -56,9 +56,10 @@ Simulation time); at 1e-3 the deck took 1.24 times the iterations over its first
    * - CPU minutes, 300 periods, ss_cold
      - 214
      - 60, never over 70
-     - 72.7 at reltol 1e-3 with ten runs sharing the 8 cores (sign-off run of 4524123,
-       ``cpu_loop_min``); 35.8 at reltol 2e-3 before the chopper and the new front end; not yet
-       measured alone
+     - 67.2 at reltol 1e-3 and 2914 iterations a period with at most four other single-thread
+       simulations on the 8 cores (``signoff sim`` of the loop bench at ss_cold and +1 g, commit
+       1bab9f6, 69.5 minutes of wall time); 72.7 with ten runs sharing the 8 cores (sign-off run of
+       4524123, ``cpu_loop_min``); 35.8 at reltol 2e-3 before the chopper and the new front end
 
 Solver settings
 ---------------
@@ -122,6 +123,10 @@ CPU minutes and 2300 iterations is missed, and the loop bench's minutes are 110,
 run. The whole sign-off run (``.ci/run``) took 106 minutes, because the sign-off command starts the
 settle and ota_ac runs before the loop's; listing the loop bench first in the configuration did not
 change that order.
+The ss_cold run at +1 g was then run with at most four other single-thread simulations on the 8 cores
+(``signoff sim`` of the loop bench, commit 1bab9f6): 67.2 CPU minutes, 2914 iterations and 762 accepted
+points a period, and 69.5 minutes of wall time. That is over the budget of 60 and under its ceiling of
+70.
 
 Reference run
 -------------
