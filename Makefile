@@ -6,7 +6,7 @@ ACCEL_G ?= -1.5
 # share the machine in one round
 JOBS ?= $(shell echo $$(( $$(nproc) + 2 )))
 
-.PHONY: all deps build unit signoff test loop crossed flow model clean
+.PHONY: all deps build unit signoff test loop crossed flow model trim clean
 
 all: build
 
@@ -59,6 +59,10 @@ loop: deps build
 # the loop model at nominal settings: densities over -2 to +2 g, noise at 0 g and run times
 model: deps
 	$(PYTHON) model/run.py --out build/model_runs
+
+# the trim of the 5 by 5 spread on the loop model, held codes checked at the three rails
+trim: deps
+	$(PYTHON) -m trim spread --out build/trim
 
 # each block's shortest bench at the crossed corners, outside CI; writes doc/crossed_corners.rst
 crossed: deps build
