@@ -18,6 +18,6 @@ def test_least_stable_capacitance():
 def test_held_code_by_the_trim_rule():
     assert steps.held_code(10.0) == 2
     assert steps.held_code(10.5) == 3
-    assert steps.held_code(4.0) == 1
+    assert steps.held_code(2.0) == 1
     with pytest.raises(TrimError):
         steps.held_code(76.0)

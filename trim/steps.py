@@ -8,7 +8,7 @@ from .procedure import TrimError
 RESONANCES = (0.85, 1.0, 1.15)
 
 # capacitance of the e bank switched in (fF); the model takes it as the fixed part at code 0
-GRID_FF = numpy.arange(4.0, 20.01, 0.5)
+GRID_FF = numpy.arange(2.0, 20.01, 0.5)
 
 # cells/integrator2.sp: (code + 1) x 5 fF
 BANK_FIXED_FF = 5.0
