@@ -93,8 +93,8 @@ def spread_command(arguments):
     figures, findings, errors = bench.check(parts, rows, out / "check")
     for line in findings:
         print(f"# {line}")
-    for part, row, error in zip(parts, rows, errors):
-        print(f"# part {row['part']}: dC/dx {part['dcdx']:.3f} resonance {part['resonance']:.3f} "
+    for index, (part, row, error) in enumerate(zip(parts, rows, errors)):
+        print(f"# part {index}: dC/dx {part['dcdx']:.3f} resonance {part['resonance']:.3f} "
               f"C_INT {row['cint_code']} C_FB {row['cfb_code']} gain error {error:+.3f}%")
     codes = [row["cfb_code"] for row in rows]
     figure("cint_code_min", min(row["cint_code"] for row in rows))

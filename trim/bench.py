@@ -140,8 +140,10 @@ def readout_gains(results, vdd):
     """Readout gain per volt from pairs of quiet open-loop runs at 0 and 1 g, from the model's own fe."""
     gains = []
     for zero, one in zip(results[::2], results[1::2]):
-        outputs = [result["trace"]["fe_v"][-1] for result in (zero, one)]
-        gains.append((outputs[0] - outputs[1]) / vdd)
+        traces = [result.get("trace", {}).get("fe_v", []) for result in (zero, one)]
+        if any(len(trace) == 0 for trace in traces):
+            raise TrimError("an open-loop run of the check has no trace of fe")
+        gains.append((traces[0][-1] - traces[1][-1]) / vdd)
     return gains
 
 
@@ -172,8 +174,7 @@ def check(parts, rows, folder):
     unstable, clipped, findings = set(), set(), []
     by_rail = {vhv: set() for vhv, _ in RAILS}
     for (index, vhv, name), result in zip(labels, results[:loops]):
-        cycles = STIMULI[name][1]
-        verdict = procedure.judge(result["bits"][:cycles])
+        verdict = procedure.judge(result["bits"])
         if not verdict.passed:
             unstable.add(index)
             by_rail[vhv].add(index)
