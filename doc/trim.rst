@@ -97,7 +97,8 @@ Check over the spread
 The spread moves dC/dx and resonance each to 0.85, 0.925, 1, 1.075 and 1.15 of nominal. dC/dx is
 scaled through C0 at a fixed gap, so the rest capacitance moves with it, and resonance through the
 spring at a fixed mass and damping. Each part is trimmed at vdd 1.2 V and vhv 3.3 V (a_fb 3.68 g). With
-its codes held, each part then runs both stimuli of the C_FB trial at vhv 3.0, 3.3 and 3.6 V (a_fb 3.04,
+its codes held, each part then runs both stimuli of the C_FB trial, the step held at 1 g to the
+ramp's 23 ms, at vhv 3.0, 3.3 and 3.6 V (a_fb 3.04,
 3.68 and 4.38 g, the plan's values for the nominal sensor, the same for every part). The check counts
 the parts that overload or limit-cycle at any rail (``unstable_parts``, the figure
 model.unstable_parts). It takes the readout gain from the model's own front-end output at 0 and 1 g
@@ -106,7 +107,7 @@ with fb_en low and no noise, and reports the worst error against 83.3 mV/g per v
 
 The figures below come from the model with the hand-value parameters of doc/model.rst, at one corner,
 with the Brownian and electronic noise in every run except the gain's, by ``python3 -m trim spread``
-(``make trim``) on commit decc4a6, run folder /work/runs/trim_spread. It took 9 s.
+(``make trim``) on commit 3b041d8, run folder /work/runs/trim_spread. It took 9 s.
 
 =================================================================== ========
 Figure                                                              Value
@@ -142,8 +143,8 @@ least as large as the rise of the least stable E. ``python3 -m trim steps`` find
 capacitance of the E bank for the nominal dC/dx at three resonances, each at its trimmed C_INT code,
 by running the C_FB trial at every 0.5 fF from 2 to 20 fF and taking the lowest value from which every
 higher one passes. Each value is one run with noise and one seed, so it is good to about one grid step.
-The figures come from the model with hand-value parameters, commit decc4a6, run folder
-/work/runs/trim_steps (14 s).
+The figures come from the model with hand-value parameters, commit 3b041d8, run folder
+/work/runs/trim_steps (13 s).
 
 =========== ======= ============== ============== ============== ============== ===========
 Resonance   C_INT   3.0 V (fF)     3.3 V (fF)     3.6 V (fF)     3.3 to 3.6 V   held code
