@@ -107,7 +107,7 @@ with fb_en low and no noise, and reports the worst error against 83.3 mV/g per v
 
 The figures below come from the model with the hand-value parameters of doc/model.rst, at one corner,
 with the Brownian and electronic noise in every run except the gain's, by ``python3 -m trim spread``
-(``make trim``) on commit 3b041d8, run folder /work/runs/trim_spread. It took 9 s.
+(``make trim``) on commit 3b041d8. It took 9 s.
 
 =================================================================== ========
 Figure                                                              Value
@@ -115,7 +115,7 @@ Figure                                                              Value
 parts that overload or limit-cycle at 3.0, 3.3 or 3.6 V (limit 0)   0
 readout-gain error after trim, worst (%, limit 2)                   0.41
 readout-gain error at code 44 before trim, worst (%)                63.7
-the tester's gain against the model's fe at the held code, worst (%) 0.13
+tester's gain against the model's fe at the held code, worst (%)    0.13
 parts whose integrators clipped in the check                        0
 C_INT codes                                                         8 to 110
 C_FB codes held                                                     1 to 2
@@ -143,8 +143,8 @@ least as large as the rise of the least stable E. ``python3 -m trim steps`` find
 capacitance of the E bank for the nominal dC/dx at three resonances, each at its trimmed C_INT code,
 by running the C_FB trial at every 0.5 fF from 2 to 20 fF and taking the lowest value from which every
 higher one passes. Each value is one run with noise and one seed, so it is good to about one grid step.
-The figures come from the model with hand-value parameters, commit 3b041d8, run folder
-/work/runs/trim_steps (13 s).
+The figures come from the model with hand-value parameters, by ``python3 -m trim steps`` on commit
+3b041d8 (13 s).
 
 =========== ======= ============== ============== ============== ============== ===========
 Resonance   C_INT   3.0 V (fF)     3.3 V (fF)     3.6 V (fF)     3.3 to 3.6 V   held code
