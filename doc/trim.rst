@@ -41,8 +41,8 @@ uncorrected.
 The part is held at 0, 0.5 and 1 g with fb_en low, C_INT at code 44 and C_FB at code 0, and the bits
 of each input are read for 22 000 periods (11 ms). The first 2000 are left out while the mass settles.
 The readout gain is the slope of −fe over the three inputs by least squares, so the 0 g record
-removes the offsets, and it is refused if it falls with +a or if any input misses the line by more
-than 1% of the span. The same three-point trim is used in the reference paper (Sönmez, Külâh and Akın,
+removes the offsets. A part whose fe does not fall with +a, or whose inputs miss the line by more
+than 1% of the span, is refused. The same three-point trim is used in the reference paper (Sönmez, Külâh and Akın,
 section 5) for the scale factor. The gain goes as 1/C_INT, so the gain at code 44 predicts the gain at
 every code, and the code whose predicted gain lies nearest 83.3 mV/g per volt of VDD (100 mV/g at
 1.2 V) is set. A part that would need C_INT more than half a step outside the bank is refused.
