@@ -88,7 +88,9 @@ The logic's OpenROAD flow met its four rows in a design run of the flow bench (`
 Icarus (doc/sequencer.rst) found no failure in 800 periods and no unknown output, after it had found
 the first period's rst a half tick late. The loop model runs under Verilator and Icarus
 (doc/model.rst); at the plan's hand values, untrimmed, it gives 4.52 ug/rtHz at 0 g with the Brownian
-term (model). Its parameters from block simulations, the trim, and the drawn front end are not built
+term (model). The trim procedure (doc/trim.rst) trims the model's 5 by 5 sensor spread to within 0.41%
+of the target readout gain, with no part unstable at 3.0, 3.3 or 3.6 V (model, hand values). The
+model's parameters from block simulations, its sign-off benches and the drawn front end are not built
 yet.
 
 ## Set-up and use
@@ -116,6 +118,7 @@ writes doc/crossed_corners.rst.
 | rtl/ | the logic in SystemVerilog, its pin order, its Yosys script and the gate-to-SPICE converter |
 | flow/ | the logic's OpenROAD flow: configuration, constraints and the script that times the routed result at both corners |
 | model/ | the cycle-based loop model in SystemVerilog (Verilator and Icarus), its driver, and the cycle-level study that set the coefficients A to E |
+| trim/ | the production trim procedure (`python3 -m trim`), run on the loop model |
 | tb/ | the logic's self-checking testbench, its reset test and the decision source that stands in for the model |
 | signoff/ | the sign-off configuration, the copied limits and the pending list |
 | tests/ | unit tests of the measurements, the logic and the converter, test cases and the planted faults |
