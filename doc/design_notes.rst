@@ -513,6 +513,15 @@ doc/model.rst, Open loop). With C_IN2 held off the model's density was 0.6415 ag
 The logic also does not yet make C_FB1 follow the held bit itself with fb_en low, as the trim needs.
 Neither is mended yet; the trim procedure waits on both.
 
+Logic flow
+----------
+
+In the first sign-off run with the logic's flow bench (commit 74cf1c7) the flow had not finished
+after the bench's 10 minutes, although a design run had taken 100 s. The script started the flow's
+make under ``nice -n 19``, a setting for design runs beside a busy machine, and beside the sign-off
+run's ngspice processes each step of the flow got about 1% of a core (Yosys' first step took 30 s of
+wall time for 0.4 s of CPU). The flow and the model's driver no longer lower their own priority.
+
 Pulse-area bench
 ----------------
 
@@ -663,6 +672,13 @@ named a node that does not move. That deck, edited by hand, stopped again under 
 1 ns largest step: 2.366 mW at tt (schematic) (2.058 core, 0.309 feedback rail) in about 22 CPU minutes, over the
 bench's budget of 20. The power bench now runs gear with a 1 ns largest step; the cause of the stops is
 not found.
+
+In the sign-off run of commit 74cf1c7, with the front end in the feedback-path deck and the logic's
+first rst mended, all eight 300-period loop runs finished, ff_cold among them (density error 0.0044).
+Nothing was changed that bears on the decision stops, whose cause is still not found, so this shows
+only that the runs can pass them. In the same run the power bench stopped under gear with a 1 ns
+largest step at 4.985 us, near the end of its last period, with ngspice naming the static code node
+cfb2, as the earlier stops under trap had named other static code nodes.
 
 The project's goals on loop and power-up figures were never judged: signoff's goals read only the
 figures of [[spec]] rows, and it runs no bench that no row uses, so the power-up bench did not run at

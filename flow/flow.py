@@ -141,7 +141,7 @@ def main():
         raise FlowError("FLOW_HOME is not set")
     shutil.rmtree(WORK, ignore_errors=True)
     WORK.mkdir(parents=True)
-    make = ["nice", "-n", "19", "make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}"]
+    make = ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}"]
     start = time.time()
 
     run(make, WORK / "flow.log", "the OpenROAD flow")

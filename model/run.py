@@ -33,7 +33,7 @@ def build(force=False):
     if not force and BINARY.exists() and all(BINARY.stat().st_mtime > path.stat().st_mtime for path in SOURCES):
         return BINARY
     BUILD.mkdir(parents=True, exist_ok=True)
-    command = ["nice", "-n", "19", "verilator", "--binary", "-O3", "--top-module", "model_top",
+    command = ["verilator", "--binary", "-O3", "--top-module", "model_top",
                "-Mdir", str(BUILD), "-MAKEFLAGS", MAKE_FLAGS, *map(str, SOURCES)]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0 or not BINARY.exists():
@@ -94,7 +94,7 @@ def run(parts, cycles, folder=None, trace_every=0, watch_from=0):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_parameters(folder / "parameters.txt", parts)
-    command = ["nice", "-n", "19", str(binary), f"+parts={len(parts)}", f"+cycles={cycles}",
+    command = [str(binary), f"+parts={len(parts)}", f"+cycles={cycles}",
                f"+parameters={folder / 'parameters.txt'}", f"+out={folder}", f"+trace_every={trace_every}",
                f"+watch_from={watch_from}"]
     done = subprocess.run(command, capture_output=True, text=True)

@@ -24,7 +24,7 @@ target is ±2 g full scale at 2 MHz sampling, a 250 Hz band and 6 ug/rtHz total 
 ## Results
 
 All figures are from schematic simulations with estimated wire loads; no block is drawn yet. They come
-from the sign-off run of commit 4524123 in a clean clone (`.ci/run`), except where a row names another
+from the sign-off run of commit 74cf1c7 in a clean clone (`.ci/run`), except where a row names another
 run. Open rows are listed in `signoff/pending` with their reasons.
 
 | Row (limit) | tt | ss_hot | ss_cold | ff_cold | Bench |
@@ -34,48 +34,51 @@ run. Open rows are listed in `signoff/pending` with their reasons.
 | integrator_pm (≥ 55 deg) | 69.1 | 69.7 | 68.9 | 67.6 | ota_ac on the cells |
 | DC gain, front end (dB; plan 66) | 74.2 | 70.2 | 75.7 | 77.9 | ota_ac on the cells |
 | DC gain, integrator1 (dB; plan 66) | 72.2 | 67.8 | 73.2 | 75.3 | ota_ac on the cells |
-| DC gain, integrator2 (dB; plan 66) | 72.2 | 68.2 | 72.5 | 75.2 | ota_ac on the cells |
+| DC gain, integrator2 (dB; plan 66) | 72.2 | 68.2 | 72.2 | 75.2 | ota_ac on the cells |
 | fe_settling (≤ 0.1 %) | 0.0188 | 0.0212 | 0.0539 | 0.0202 | settle |
 | sense step alone (%) | 0.0054 | 0.0634 | 0.0732 | 0.0075 | settle |
 | vcm_fe excursion (mV; plan 5) | 2.83 | 1.51 | 0.87 | 4.84 | settle |
 | fe_settling_4mhz, stretch (%) | 0.497 | 2.01 | 0.695 | 0.0274 | settle |
 | electronic_noise (≤ 3 ug/rtHz, ss_hot), an estimate from .noise | | 2.728 | | | noise |
-| pulse-area difference of the two bits (%) | -0.0021 | -0.0018 | -0.0023 | -0.0015 | pulse_area |
-| smallest gap around a pull-up (ns) | 2.71 | 4.26 | 2.48 | 1.70 | pulse_area |
+| pulse-area difference of the two bits (%) | -0.0014 | | | | pulse_area |
+| smallest gap around a pull-up (ns) | 2.71 | | | | pulse_area |
 | a_fb (g), feedback-path run | 3.668 | 3.027 | 4.360 | 4.370 | loop |
 | largest HV gate and drain stress, VGS / VDS, feedback-path run (V) | 2.94 / 2.94 | 2.64 / 2.66 | 3.08 / 3.14 | 3.25 / 3.25 | loop |
-| power (≤ 3 mW, tt) | 2.366 | | | | power, the sign-off deck at gear and a 1 ns largest step |
+| power (≤ 3 mW, tt) | stopped | | | | power (see below) |
 
-Every ota instance now has at least 66 dB at the output common mode that its own CMFB reaches in the
+Every ota instance has at least 66 dB at the output common mode that its own CMFB reaches in the
 chain (front end 0.41 to 0.51 V, integrators 0.43 to 0.60 V), in five held phases after four periods of
-the logic's phases (benches/ota_ac.py). In the sign-off run the power bench stopped with "timestep too small"
-at 2.985 us in the kit-cell logic under trap; the same deck under gear with a 1 ns largest step, the
-bench's setting now, ran through and drew 2.366 mW at tt (2.058 core, 0.309 feedback rail) in about 22
-CPU minutes (design run of the sign-off deck, edited by hand). The noise figure is an estimate from .noise:
-each stage's spectrum is counted in the band as the sampling leaves it, and integrator1 is chopped.
+the logic's own phases (benches/ota_ac.py). The noise figure is an estimate from .noise: each stage's
+spectrum is counted in the band as the sampling leaves it, and integrator1 is chopped. The pulse-area
+bench runs at tt in the sign-off run; its figures at the other corners are in doc/pulse_area.rst.
+
+In this sign-off run the power bench stopped with "timestep too small" at 4.985 us, near the end of
+its last period, in the kit-cell logic under gear with a 1 ns largest step (doc/design_notes.rst,
+Simulation time). The last figure it gave is 2.366 mW at tt (2.058 core, 0.309 feedback rail), from
+the sign-off deck of commit 4524123 at the same setting, edited by hand.
 
 Whole loop on transistors, 300 periods from the static start (the mass at rest at x = 0 and integrator1
 at its static value), in the same sign-off run (the loop bench at +1 g, main_tt at -1.5 g):
 
 | Run | density (reference) | density error (≤ 0.03) | swing margin (≥ 0.2 V) | excursion (nm) | HV VGS / VDS (V) | iterations a period | CPU min |
 |---|---|---|---|---|---|---|---|
-| tt, +1 g | 0.640 (0.636) | 0.0037 | 0.312 | 1.30 | 2.93 / 2.93 | 2829 | 67.3 |
-| ss_hot, +1 g | 0.665 (0.665) | 0.0002 | 0.340 | 2.15 | 2.62 / 2.62 | 2778 | 66.2 |
-| ss_cold, +1 g | 0.615 (0.615) | 0.0003 | 0.347 | 1.51 | 3.07 / 3.08 | 2914 | 72.7 |
-| ff_cold, +1 g | stopped at 118.46 us, timestep too small | | | | | | |
-| tt, -1.5 g (main_tt) | 0.300 (0.296) | 0.0045 | 0.264 | 0.54 | 2.93 / 2.93 | 2829 | 69.9 |
-| tt mismatch sample 1, +1 g | 0.645 (0.636) | 0.0087 | 0.246 | 4.06 | 2.93 / 2.93 | 2854 | 67.9 |
-| tt mismatch sample 2, +1 g | 0.635 (0.636) | 0.0013 | 0.315 | 0.55 | 2.93 / 2.93 | 2842 | 70.6 |
-| tt mismatch sample 3, +1 g | 0.645 (0.636) | 0.0087 | 0.296 | 2.00 | 2.93 / 2.93 | 2842 | 70.5 |
+| tt, +1 g | 0.640 (0.636) | 0.0037 | 0.312 | 1.30 | 2.93 / 2.93 | 2828 | 68.4 |
+| ss_hot, +1 g | 0.665 (0.665) | 0.0002 | 0.340 | 2.15 | 2.62 / 2.62 | 2779 | 66.0 |
+| ss_cold, +1 g | 0.615 (0.615) | 0.0003 | 0.347 | 1.51 | 3.07 / 3.08 | 2912 | 71.1 |
+| ff_cold, +1 g | 0.610 (0.614) | 0.0044 | 0.275 | 0.71 | 3.23 / 3.23 | 2839 | 71.7 |
+| tt, -1.5 g (main_tt) | 0.300 (0.296) | 0.0045 | 0.264 | 0.54 | 2.93 / 2.93 | 2829 | 71.6 |
+| tt mismatch sample 1, +1 g | 0.640 (0.636) | 0.0037 | 0.246 | 4.06 | 2.93 / 2.93 | 2853 | 72.6 |
+| tt mismatch sample 2, +1 g | 0.635 (0.636) | 0.0013 | 0.315 | 0.55 | 2.93 / 2.93 | 2842 | 71.2 |
+| tt mismatch sample 3, +1 g | 0.640 (0.636) | 0.0037 | 0.296 | 2.00 | 2.93 / 2.93 | 2843 | 70.1 |
 
-Seven of the eight runs finished, main_tt among them, and hold the density within 0.0087 of the
-reference and at least 0.246 V from the rails; the highest summing node was 0.67 V. The ff_cold run
-stopped with "timestep too small" 1.9 ns after a comparator's clock edge, as earlier runs did at reltol
-2e-3; the stops and what was tried are in doc/design_notes.rst (Simulation time). The loop has 355
-devices. The CPU minutes were measured with ten simulations sharing the 8 cores and are over the plan's
-60 (doc/simulation_budget.rst).
+All eight runs finished, ff_cold among them, which had stopped at a comparator decision in every earlier
+sign-off run; the cause of those stops is not found (doc/design_notes.rst, Simulation time), so a later
+run may stop again. Every run holds the density within 0.0045 of the reference and at least 0.246 V
+from the rails; the highest summing node was 0.71 V. The loop has 355 devices. The CPU minutes were
+measured with ten simulations sharing the 8 cores and are over the plan's 60; the ss_cold run with the
+machine nearly idle took 67.2 (doc/simulation_budget.rst).
 
-![main_tt: the loop at tt and -1.5 g, sign-off run of 4524123, plotted by benches/loop.py](doc/loop_tt_m1g5.png)
+![main_tt: the loop at tt and -1.5 g, sign-off run of 74cf1c7, plotted by benches/loop.py](doc/loop_tt_m1g5.png)
 
 At the crossed corners (`make crossed`, doc/crossed_corners.rst, run on commit 1bab9f6, schematic) every
 short bench ran at all seven crossings and one row missed: electronic_noise, 3.412 ug/rtHz (an estimate
