@@ -338,10 +338,10 @@ def loop_deck(env, cycles, saved, sequencer="cosim", accel_g=None, start_v1=None
             f"xlogic {' '.join(pins.INPUTS)}",
             f"+ {' '.join(pins.OUTPUTS)} vdd 0 sequencer_cells",
         ])
-        # the kit-cell logic stopped with timestep too small at a 2 ns largest step, under gear and
-        # under trap, 1 ns or so after a clock edge (doc/design_notes.rst)
+        # the kit-cell logic stopped with timestep too small at 2 ns and at 1 ns largest steps, under
+        # gear and under trap, 1 ns or so after a clock edge (doc/design_notes.rst)
         settings = [".option reltol=2e-3 rshunt=1e12 method=gear"]
-        control = [f"tran 0.5n {stop:.6g} 0 1n uic"]
+        control = [f"tran 0.5n {stop:.6g} 0 0.5n uic"]
     accel = env["accel_g"] if accel_g is None else accel_g
     return "\n".join([
         "* dilate-loop closed loop",
