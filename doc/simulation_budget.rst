@@ -123,6 +123,9 @@ CPU minutes and 2300 iterations is missed, and the loop bench's minutes are 110,
 run. The whole sign-off run (``.ci/run``) took 106 minutes, because the sign-off command starts the
 settle and ota_ac runs before the loop's; listing the loop bench first in the configuration did not
 change that order.
+In the sign-off run of commit 74cf1c7 all eight runs finished, in 66.0 to 72.6 CPU minutes at 2779 to
+2912 iterations a period (ss_cold 71.1, ff_cold 71.7), and the whole ``.ci/run`` took 110 minutes with
+the logic's flow and its self-checking bench added.
 The ss_cold run at +1 g was then run with at most four other single-thread simulations on the 8 cores
 (``signoff sim`` of the loop bench, commit 1bab9f6): 67.2 CPU minutes, 2914 iterations and 762 accepted
 points a period, and 69.5 minutes of wall time. That is over the budget of 60 and under its ceiling of
