@@ -14,12 +14,7 @@ module decision_source #(
   int unsigned state = SEED;
   real delay_ns;
 
-  function automatic int unsigned xorshift(input int unsigned value);
-    value ^= value << 13;
-    value ^= value >> 17;
-    value ^= value << 5;
-    return value;
-  endfunction
+  `include "xorshift.svh"
 
   always @(posedge out_vec[CMP]) begin
     state = xorshift(state);

@@ -54,12 +54,7 @@ module sequencer_tb;
     if (failures <= PRINTED) $display("FAIL segment %0d period %0d: %s", segment, period, message);
   endtask
 
-  function automatic int unsigned xorshift(input int unsigned value);
-    value ^= value << 13;
-    value ^= value >> 17;
-    value ^= value << 5;
-    return value;
-  endfunction
+  `include "xorshift.svh"
 
   // phase table: output, half tick at which it rises and half tick at which it falls
   localparam int FIXED = 11;
