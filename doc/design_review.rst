@@ -33,8 +33,8 @@ plan and the specification, with no simulation. X1 is the check at the crossed c
        (1 + a/a_fb)/2.
      - serious
      - C_FB1 follows the held bit, so only a change of bit moves charge and D has no DC.
-     - loop bench (whole_loop, main_tt). Exists: seven of eight runs finished in the sign-off run of
-       4524123 (schematic), within 0.0087 of the static density; the ff_cold run stopped. The model's
+     - loop bench (whole_loop, main_tt). Exists: all eight runs finished in the sign-off run of
+       74cf1c7 (schematic), within 0.0045 of the static density. The model's
        static-balance check is not built yet.
    * - R4
      - A bit that changes inside the force pulse moves the pulse edge by the comparator's decision
@@ -85,8 +85,8 @@ plan and the specification, with no simulation. X1 is the check at the crossed c
      - No HV gate swings the full vhv; HV gate rails from bias; rated channel lengths.
      - loop bench (hv_vgs_max_v and hv_vds_max_v, held by the project's rows loop_hv_vgs and
        loop_hv_vds). Exists. Before the stacked switches both were missed at ss_cold (3.45 V and
-       3.646 V); with them, 2.62 to 3.08 V in the seven runs that finished in the sign-off run of
-       4524123 (schematic), and the ff_cold run stopped before its figures (see R15).
+       3.646 V); with them, 2.62 to 3.23 V in the eight runs of the sign-off run of 74cf1c7
+       (schematic), see R15.
    * - R12
      - Integrator summing nodes at VDD/2 starve a PMOS input pair at ss_cold.
      - serious
@@ -242,7 +242,7 @@ plan and the specification, with no simulation. X1 is the check at the crossed c
      - Pull-up enable interlocked at the HV side with the shifted iso and pull-down gates
        (level_shifter_bbm).
      - loop bench (sum_peak_v, held by the project's row loop_summing_peak at the sg13_lv rating of
-       1.65 V): 0.55 to 0.67 V in the seven 300-period runs that finished in the sign-off run of 4524123
+       1.65 V): 0.55 to 0.71 V in the eight 300-period runs of the sign-off run of 74cf1c7
        (schematic). Exists.
    * - X1
      - The locked corners never cross slow devices with the lowest feedback rail, fast devices with

@@ -51,7 +51,7 @@ Simulation time); at 1e-3 the deck took 1.24 times the iterations over its first
    * - Newton iterations a period
      - 4900
      - 2300 at most
-     - 2778 to 2914 over the seven runs that finished in the sign-off run of 4524123, at reltol 1e-3
+     - 2779 to 2912 over the eight runs of the sign-off run of 74cf1c7, at reltol 1e-3
        (``iterations_per_period``)
    * - CPU minutes, 300 periods, ss_cold
      - 214

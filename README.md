@@ -40,8 +40,8 @@ run. Open rows are listed in `signoff/pending` with their reasons.
 | vcm_fe excursion (mV; plan 5) | 2.83 | 1.51 | 0.87 | 4.84 | settle |
 | fe_settling_4mhz, stretch (%) | 0.497 | 2.01 | 0.695 | 0.0274 | settle |
 | electronic_noise (≤ 3 ug/rtHz, ss_hot), an estimate from .noise | | 2.728 | | | noise |
-| pulse-area difference of the two bits (%) | -0.0014 | | | | pulse_area |
-| smallest gap around a pull-up (ns) | 2.71 | | | | pulse_area |
+| pulse-area difference of the two bits (%) | -0.0014 | -0.0015 | -0.0023 | -0.0018 | pulse_area |
+| smallest gap around a pull-up (ns) | 2.71 | 4.26 | 2.47 | 1.70 | pulse_area |
 | a_fb (g), feedback-path run | 3.668 | 3.027 | 4.360 | 4.370 | loop |
 | largest HV gate and drain stress, VGS / VDS, feedback-path run (V) | 2.94 / 2.94 | 2.64 / 2.66 | 3.08 / 3.14 | 3.25 / 3.25 | loop |
 | power (≤ 3 mW, tt) | 2.366 | | | | power, the sign-off deck with a 0.5 ns largest step (see below) |
@@ -49,8 +49,7 @@ run. Open rows are listed in `signoff/pending` with their reasons.
 Every ota instance has at least 66 dB at the output common mode that its own CMFB reaches in the
 chain (front end 0.41 to 0.51 V, integrators 0.43 to 0.60 V), in five held phases after four periods of
 the logic's own phases (benches/ota_ac.py). The noise figure is an estimate from .noise: each stage's
-spectrum is counted in the band as the sampling leaves it, and integrator1 is chopped. The pulse-area
-bench runs at tt in the sign-off run; its figures at the other corners are in doc/pulse_area.rst.
+spectrum is counted in the band as the sampling leaves it, and integrator1 is chopped.
 
 In this sign-off run the power bench stopped with "timestep too small" at 4.985 us, near the end of
 its last period, in the kit-cell logic under gear with a 1 ns largest step (doc/design_notes.rst,
