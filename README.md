@@ -125,4 +125,4 @@ writes doc/crossed_corners.rst.
 | tb/ | the logic's self-checking testbench, its reset test and the decision source that stands in for the model |
 | signoff/ | the sign-off configuration, the copied limits and the pending list |
 | tests/ | unit tests of the measurements, the logic and the converter, test cases and the planted faults |
-| doc/ | loop signs, design review, design notes, the loop's simulation budget and the loop plot |
+| doc/ | the datasheet, loop signs, design review, design notes, the loop's simulation budget, the model, trim, logic bench and flow, and the loop plot |
