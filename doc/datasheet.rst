@@ -197,8 +197,8 @@ Schematic figures from the sign-off run unless the row says otherwise.
      - 
      - 3
 
-The power figure comes from the power bench's deck of the sign-off run with a 0.5 ns largest step
-(2.058 mW core, 0.308 mW from vhv), the bench's setting since that run. With ff devices at 1.08 V and
+The power figure comes from the power bench with a 0.5 ns largest step, the bench's setting since the
+sign-off run (``signoff sim`` of commit 191e545, schematic: 2.058 mW core, 0.308 mW from vhv). With ff devices at 1.08 V and
 85 C the electronic noise estimate is 3.412 ug/rtHz, over the specification's 3 (doc/crossed_corners.rst).
 
 Noise

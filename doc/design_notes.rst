@@ -683,8 +683,9 @@ That deck, edited by hand, ran through with reltol 1e-3 (2.3666 mW, 68,866 itera
 largest step (2.3660 mW, 64,680 iterations) and under trap with a 1 ns largest step (2.3733 mW, 51,446
 iterations), and stopped again at the same instant with gmin at 1e-10 (design runs of the sign-off deck
 of 74cf1c7, schematic, four at once). The two gear runs agree with the 2.366 mW of the earlier deck
-within 0.03%, so the power bench now runs gear with a 0.5 ns largest step, at about 28 CPU minutes with
-the machine shared, over the plan's 20.
+within 0.03%, so the power bench now runs gear with a 0.5 ns largest step. The bench at that setting
+gave 2.366 mW in 28.7 CPU minutes alone on the machine (``signoff sim`` of commit 191e545), over the
+plan's 20.
 
 The project's goals on loop and power-up figures were never judged: signoff's goals read only the
 figures of [[spec]] rows, and it runs no bench that no row uses, so the power-up bench did not run at

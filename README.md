@@ -44,7 +44,7 @@ run. Open rows are listed in `signoff/pending` with their reasons.
 | smallest gap around a pull-up (ns) | 2.71 | 4.26 | 2.47 | 1.70 | pulse_area |
 | a_fb (g), feedback-path run | 3.668 | 3.027 | 4.360 | 4.370 | loop |
 | largest HV gate and drain stress, VGS / VDS, feedback-path run (V) | 2.94 / 2.94 | 2.64 / 2.66 | 3.08 / 3.14 | 3.25 / 3.25 | loop |
-| power (≤ 3 mW, tt) | 2.366 | | | | power, the sign-off deck with a 0.5 ns largest step (see below) |
+| power (≤ 3 mW, tt) | 2.366 | | | | power, `signoff sim` of 191e545 (see below) |
 
 Every ota instance has at least 66 dB at the output common mode that its own CMFB reaches in the
 chain (front end 0.41 to 0.51 V, integrators 0.43 to 0.60 V), in five held phases after four periods of
@@ -53,9 +53,9 @@ spectrum is counted in the band as the sampling leaves it, and integrator1 is ch
 
 In this sign-off run the power bench stopped with "timestep too small" at 4.985 us, near the end of
 its last period, in the kit-cell logic under gear with a 1 ns largest step (doc/design_notes.rst,
-Simulation time). Its deck, edited by hand to a 0.5 ns largest step, which is now the bench's setting,
-ran through and drew 2.366 mW at tt (2.058 core, 0.308 feedback rail); no whole sign-off run has run
-that setting yet.
+Simulation time). With a 0.5 ns largest step, now the bench's setting, the bench ran through and drew 2.366 mW at tt
+(2.058 core, 0.308 feedback rail) in 28.7 CPU minutes (``signoff sim`` of the power bench, commit
+191e545); no whole sign-off run has run that setting yet.
 
 Whole loop on transistors, 300 periods from the static start (the mass at rest at x = 0 and integrator1
 at its static value), in the same sign-off run (the loop bench at +1 g, main_tt at -1.5 g):
