@@ -54,7 +54,7 @@ spectrum is counted in the band as the sampling leaves it, and integrator1 is ch
 In this sign-off run the power bench stopped with "timestep too small" at 4.985 us, near the end of
 its last period, in the kit-cell logic under gear with a 1 ns largest step (doc/design_notes.rst,
 Simulation time). With a 0.5 ns largest step, now the bench's setting, the bench ran through and drew 2.366 mW at tt
-(2.058 core, 0.308 feedback rail) in 28.7 CPU minutes (``signoff sim`` of the power bench, commit
+(2.058 core, 0.308 feedback rail) in 28.7 CPU minutes (`signoff sim` of the power bench, commit
 191e545); no whole sign-off run has run that setting yet.
 
 Whole loop on transistors, 300 periods from the static start (the mass at rest at x = 0 and integrator1
