@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError  # noqa: E402
+from measure import MeasureError, ones_density, checked_bits as checked  # noqa: E402,F401
 
 SAMPLE_RATE = 2e6
 BAND = (1.0, 250.0)
@@ -25,19 +25,6 @@ RUN_LIMIT = 64
 
 # the f_s/4 limit cycle, 1100 repeated: flagged after this many periods of it
 LIMIT_CYCLE_PERIODS = 64
-
-
-def checked(bits):
-    """The bits as a uint8 array, refused unless every value is 0 or 1."""
-    try:
-        array = numpy.asarray(bits)
-    except (TypeError, ValueError) as error:
-        raise MeasureError(f"bits are not an array: {error}") from None
-    if array.ndim != 1 or array.size == 0:
-        raise MeasureError(f"bits must be a non-empty sequence, got shape {array.shape}")
-    if array.dtype == object or not numpy.isin(array, (0, 1)).all():
-        raise MeasureError("a bit is neither 0 nor 1")
-    return array.astype(numpy.uint8)
 
 
 def read_bits(path, cycles=None):
@@ -62,15 +49,6 @@ def read_bits(path, cycles=None):
     if count == 0:
         raise MeasureError(f"{path}: no bits")
     return numpy.frombuffer(text.encode(), dtype=numpy.uint8) - ord("0")
-
-
-def ones_density(bits, start=0, stop=None):
-    """Ones density of bits[start:stop]."""
-    array = checked(bits)
-    window = array[start:stop]
-    if window.size == 0:
-        raise MeasureError(f"window {start}:{stop} of {array.size} bits is empty")
-    return float(window.mean())
 
 
 def sinc_response(frequency, sample_rate=SAMPLE_RATE, factor=DECIMATION, order=SINC_ORDER):

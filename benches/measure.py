@@ -8,6 +8,8 @@ import cmath
 import math
 import re
 
+import numpy
+
 G0 = 9.80665
 
 
@@ -177,13 +179,25 @@ def drift(samples, span):
     return (sum(samples[span:2 * span]) - sum(samples[:span])) / span
 
 
-def ones_density(bits):
-    if not bits:
-        raise MeasureError("no bits")
-    for bit in bits:
-        if bit not in (0, 1):
-            raise MeasureError(f"bit value {bit!r} is neither 0 nor 1")
-    return sum(bits) / len(bits)
+def checked_bits(bits):
+    """The bits as a uint8 array, refused unless every value is 0 or 1."""
+    try:
+        array = numpy.asarray(bits)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"bits are not an array: {error}") from None
+    if array.ndim != 1 or array.size == 0:
+        raise MeasureError(f"bits must be a non-empty sequence, got shape {array.shape}")
+    if array.dtype == object or not numpy.isin(array, (0, 1)).all():
+        raise MeasureError("a bit is neither 0 nor 1")
+    return array.astype(numpy.uint8)
+
+
+def ones_density(bits, start=0, stop=None):
+    """Ones density of bits[start:stop]."""
+    window = checked_bits(bits)[start:stop]
+    if window.size == 0:
+        raise MeasureError(f"window {start}:{stop} of {len(bits)} bits is empty")
+    return float(window.mean())
 
 
 def density_error(bits, accel_g, a_fb_g, window):
