@@ -9,6 +9,9 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "rtl"))
+import pins  # noqa: E402
+
 SOURCES = [ROOT / "rtl" / "sequencer.sv", ROOT / "tb" / "decision_source.sv"]
 
 # each testbench's top module and the counts that it prints
@@ -26,7 +29,9 @@ def run(folder, top, sources=None):
     """The printout of a testbench in tb/, compiled with the logic in folder and kept there as top.log."""
     sources = SOURCES + [ROOT / "tb" / f"{top}.sv"] if sources is None else sources
     binary = Path(folder) / f"{top}.vvp"
-    commands = [["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-s", top, "-o", str(binary), *map(str, sources)],
+    (Path(folder) / "sequencer_pins.svh").write_text(pins.svh())
+    commands = [["iverilog", "-g2012", "-I", str(folder), "-I", str(ROOT / "tb"), "-s", top, "-o", str(binary),
+                 *map(str, sources)],
                 ["vvp", "-n", str(binary)]]
     for command in commands:
         try:

@@ -27,3 +27,14 @@ def ports():
     """(vector bit, pin name) pairs, inputs first, each vector from bit 0."""
     return ([(f"in_vec[{index}]", name) for index, name in enumerate(INPUTS)]
             + [(f"out_vec[{index}]", name) for index, name in enumerate(OUTPUTS)])
+
+
+def svh():
+    """SystemVerilog header of the output indices and their names, included by the testbenches."""
+    lines = ["// written by rtl/pins.py from its pin lists",
+             f"localparam int INPUTS = {len(INPUTS)};", f"localparam int OUTPUTS = {len(OUTPUTS)};", ""]
+    lines += [f"localparam int {name.upper()} = {index};" for index, name in enumerate(OUTPUTS)]
+    lines += ["", "function automatic string pin_name(input int pin);", "  case (pin)"]
+    lines += [f'    {name.upper()}: return "{name}";' for name in OUTPUTS]
+    lines += ["  endcase", '  return $sformatf("out_vec[%0d]", pin);', "endfunction", ""]
+    return "\n".join(lines)

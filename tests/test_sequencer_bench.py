@@ -86,11 +86,12 @@ def test_bench_that_does_not_compile_fails(tmp_path):
 
 
 def test_pin_indices_match_the_pin_list():
-    text = (ROOT / "tb" / "sequencer_pins.svh").read_text()
+    text = pins.svh()
     indices = dict(re.findall(r"localparam int (\w+) = (\d+);", text))
     assert int(indices.pop("INPUTS")) == len(pins.INPUTS)
     assert int(indices.pop("OUTPUTS")) == len(pins.OUTPUTS)
-    assert len(indices) > 30
+    assert len(indices) == len(pins.OUTPUTS)
+    assert indices["CHOP"] == str(pins.OUTPUTS.index("chop")) and indices["CLR"] == "0"
     for name, index in indices.items():
         assert pins.OUTPUTS[int(index)] == name.lower(), name
     for name, printed in re.findall(r"^\s+(\w+): return \"(\w+)\";", text, re.M):
