@@ -44,7 +44,9 @@ plan and the specification, with no simulation. X1 is the check at the crossed c
        the gating of the held bit are now in the logic.
      - pulse_area bench at every corner (pulse_area_diff, pulse_area_spread, pulse_overlap, pulse_gap;
        doc/pulse_area.rst); loop bench's feedback-path run (a_fb from both bit values);
-       tests/test_sequencer.py (the held bit steers exactly one pulse of 16 half ticks a period). Exist.
+       tests/test_sequencer.py (the held bit steers exactly one pulse of 16 half ticks a period); the
+       logic's self-checking bench (sequencer_bench: the bit register, the gating and every non-overlap
+       in 800 periods, 0 failures in ``signoff sim`` of 0d7932e, RTL). Exist.
    * - R5
      - sns overlapped fb, and C_REF returned with the stators isolated.
      - serious
@@ -60,7 +62,9 @@ plan and the specification, with no simulation. X1 is the check at the crossed c
      - A 5-bit C_INT misses the resonance spread.
      - serious
      - 7-bit C_INT, 2.3 to 7.2 pF drawn.
-     - trim_gain and trim_gain_mismatch. Not built yet.
+     - trim_gain and trim_gain_mismatch: not yet sign-off benches. The trim procedure on the loop model
+       at the plan's hand values used C_INT codes 8 to 110 over the 5 by 5 spread and left a worst gain
+       error of 0.41% (``python3 -m trim spread`` of 3b041d8, model, doc/trim.rst). Partly exists.
    * - R8
      - A 300-cycle loop run and the whole sign-off run overrun their time.
      - serious
@@ -72,8 +76,9 @@ plan and the specification, with no simulation. X1 is the check at the crossed c
      - Shifters power up with pull-ups off, pull-downs on and iso off; the sequencer's reset clears the
        bit register and holds fb off until the first decision.
      - powerup bench in both supply orders at every corner, held by the project's rows; loop bench
-       from reset.
-       The stopped-clock model run is not built yet.
+       from reset; the logic's reset test in Icarus (sequencer_reset, no unknown output in ten reset
+       cases, ``signoff sim`` of 0d7932e, RTL) and the self-checking bench's check that no pull-up comes
+       before the first decision. The stopped-clock model run is not built yet.
    * - R10
      - 4 MHz settling needs about twice the front-end current; the smallest C_INT settles slowest.
      - minor
@@ -164,8 +169,9 @@ plan and the specification, with no simulation. X1 is the check at the crossed c
        doc/simulation_budget.rst records them, and the 300-period reference run at reltol 1e-3 and
        trtol 7 gave the same density as the settings of that time, reltol 2e-3 and trtol 20 (0.315
        both, schematic). At reltol 1e-3 and trtol 20, the bench's setting since the decision stops,
-       the runs took 66.2 to 72.7 CPU minutes and 2778 to 2914 iterations a period (sign-off run of
-       4524123, schematic), over the budget of 60 minutes and 2300; listed in signoff/pending.
+       the runs took 66.0 to 72.6 CPU minutes and 2779 to 2912 iterations a period (sign-off run of
+       74cf1c7, schematic), and the ss_cold run with the machine nearly idle 67.2 minutes (``signoff
+       sim`` of 1bab9f6), over the budget of 60 minutes and 2300; listed in signoff/pending.
    * - R21
      - vcm_fe is kicked by about 50 mV every period.
      - minor
@@ -224,7 +230,10 @@ plan and the specification, with no simulation. X1 is the check at the crossed c
      - serious
      - Trim once at nominal supplies and room temperature, hold both codes over every supply and
        temperature, widen the C_FB margin until all pass.
-     - trim_stable on the model. Not built yet.
+     - trim_stable: not yet a sign-off bench. On the loop model at the plan's hand values, every part of
+       the 5 by 5 spread, trimmed once at 3.3 V, was stable with its held codes at 3.0, 3.3 and 3.6 V
+       (``python3 -m trim spread`` of 3b041d8, model, doc/trim.rst); the model has no temperature yet.
+       Partly exists.
    * - S2
      - Loop runs start integrator1 at zero, although it must hold E·(mean bit)/B at a static input,
        so a swing row can pass on a start-up transient.
